@@ -1,0 +1,1 @@
+.param vref_target_mv = 420

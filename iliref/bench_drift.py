@@ -1,0 +1,37 @@
+import sys
+
+from iliref import spice
+from iliref.bench_trim import production_trim
+from iliref.trim import TargetFileError, TrimError, read_target_mv
+
+DRIFT_TEMPS_C = (-40, -30, -20, -10, 0, 10, 20, 27, 30, 40, 50, 60, 70, 80, 90, 100, 105)
+REFERENCE_TEMP_C = 27
+
+
+def box_ppm_per_c(temps_c, vref_mv):
+    if len(temps_c) != len(vref_mv) or REFERENCE_TEMP_C not in temps_c:
+        raise ValueError("every temperature needs one reading, 27 C among them")
+    span_c = max(temps_c) - min(temps_c)
+    reference_mv = vref_mv[list(temps_c).index(REFERENCE_TEMP_C)]
+    return 1e6 * (max(vref_mv) - min(vref_mv)) / (reference_mv * span_c)
+
+
+def main():
+    try:
+        bench = spice.Bench.from_environment()
+        result = production_trim(bench, read_target_mv())
+        reads = [spice.Read(result.code, temp_c, bench.vdd) for temp_c in DRIFT_TEMPS_C]
+        vref_mv = spice.measure(bench, reads, "drift")
+    except (TrimError, TargetFileError, spice.BenchError) as error:
+        print(f"bench_drift: {error}", file=sys.stderr)
+        return 1
+
+    print(f"code = {result.code}")
+    print(f"ppm_per_c = {box_ppm_per_c(DRIFT_TEMPS_C, vref_mv):.3f}")
+    print(f"vmax_mv = {max(vref_mv):.4f}")
+    print(f"vmin_mv = {min(vref_mv):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,261 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+TRIM_BITS = 5
+SUPPLY_RAMP = "10u"
+READ_STEP = "1u"
+READ_STOP = "150u"
+SETTLE_CHECK = "120u"
+SETTLE_LIMIT_MV = 0.5  # largest move of VREF between the settle check and the read
+KIT = "ihp-sg13g2"
+TOP_CELL_FILE = Path("cells") / "iliref.sp"
+
+_TOP_CELL = re.compile(r"^\s*\.subckt\s+iliref\s", re.IGNORECASE | re.MULTILINE)
+_VALUE = re.compile(r"^\s*(read|settle)_(\d+)\s*=\s*(\S+)")
+_DONE = re.compile(r"^\s*reads_done\s*=\s*(\S+)")
+_TROUBLE = re.compile(r"error|timestep too small|aborted|failed|fatal|singular", re.IGNORECASE)
+
+
+# ERRORS
+class BenchError(Exception):
+    pass
+
+
+class SimulationError(BenchError):
+    pass
+
+
+class LogError(BenchError):
+    pass
+
+
+@dataclass(frozen=True)
+class Read:
+    code: int
+    temp_c: float
+    vdd: float
+
+
+# ENVIRONMENT
+@dataclass(frozen=True)
+class Bench:
+    work_dir: Path
+    header: Path
+    netlist: Path
+    corner: str
+    vdd: float
+    temp_c: float
+
+    @classmethod
+    def from_environment(cls, environ=None):
+        environ = os.environ if environ is None else environ
+        missing = [
+            key
+            for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+            if not environ.get(key)
+        ]
+        if missing:
+            raise BenchError("not set: " + ", ".join(missing))
+
+        header = Path(environ["SIGNOFF_HEADER"])
+        netlist = Path(environ["SIGNOFF_NETLIST"])
+        for path in (header, netlist):
+            if not path.is_file():
+                raise BenchError(f"{path} is not a file")
+        try:
+            vdd = float(environ["SIGNOFF_VDD"])
+            temp_c = float(environ["SIGNOFF_TEMP"])
+        except ValueError as error:
+            raise BenchError(f"bad corner supply or temperature: {error}") from None
+
+        work_dir = Path(environ["SIGNOFF_DIR"])
+        work_dir.mkdir(parents=True, exist_ok=True)
+        return cls(
+            work_dir=work_dir.resolve(),
+            header=header.resolve(),
+            netlist=netlist.resolve(),
+            corner=environ.get("SIGNOFF_CORNER", ""),
+            vdd=vdd,
+            temp_c=temp_c,
+        )
+
+    def includes(self, root=None):
+        # The netlist holds the leaf blocks only, so the top cell comes from the project.
+        includes = [self.header, self.netlist]
+        if _TOP_CELL.search(self.netlist.read_text(errors="replace")):
+            return includes
+        top = (Path.cwd() if root is None else Path(root)) / TOP_CELL_FILE
+        if not top.is_file() or not _TOP_CELL.search(top.read_text(errors="replace")):
+            raise BenchError(f"no .subckt iliref in {self.netlist} or {top}")
+        return includes + [top.resolve()]
+
+
+# DECK
+def trim_levels(code, vdd):
+    if not 0 <= code < 2**TRIM_BITS:
+        raise ValueError(f"code {code} is outside 0..{2**TRIM_BITS - 1}")
+    return [vdd if (code >> bit) & 1 else 0.0 for bit in range(TRIM_BITS)]
+
+
+def _ramp(level):
+    return f"[ 0 0 {SUPPLY_RAMP} {level:.6g} ]"
+
+
+def read_deck(reads, includes, title):
+    """Deck reading VREF at the end of a power-up transient for each read."""
+    if not reads:
+        raise ValueError("a deck needs at least one read")
+    lines = [f"* {title}"]
+    lines += [f'.include "{path}"' for path in includes]
+    lines += [
+        ".options method=gear reltol=1e-4 noinit",
+        "",
+        "* SUPPLY AND PINS",
+        f"VSUPPLY SUPPLY 0 PWL(0 0 {SUPPLY_RAMP} 0)",
+        "RSUPPLY SUPPLY VDD 10",
+        "VGROUND VSS 0 0",
+    ]
+    for bit in range(TRIM_BITS):
+        lines += [
+            f"VTRIM{bit} TRIMSOURCE{bit} 0 PWL(0 0 {SUPPLY_RAMP} 0)",
+            f"RTRIM{bit} TRIMSOURCE{bit} TRIM{bit} 1k",
+        ]
+    lines += [
+        "CLOAD VREF VSS 1p",
+        "Xdut VDD VSS VREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 iliref",
+        ".save v(vref)",
+        "",
+        ".control",
+        "set num_threads=1",
+    ]
+
+    # The sources are written at zero and set by alter, so every deck holds the
+    # same circuit and a mismatch sample draws the same devices in each run.
+    for index, read in enumerate(reads):
+        lines += [
+            "",
+            f"* READ {index}",
+            f"option temp={read.temp_c:g}",
+            f"alter @vsupply[pwl] = {_ramp(read.vdd)}",
+        ]
+        for bit, level in enumerate(trim_levels(read.code, read.vdd)):
+            lines.append(f"alter @vtrim{bit}[pwl] = {_ramp(level)}")
+        lines += [
+            f"tran {READ_STEP} {READ_STOP}",
+            f"meas tran settle_{index} find v(vref) at={SETTLE_CHECK}",
+            f"meas tran read_{index} find v(vref) at={READ_STOP}",
+        ]
+    lines += ["", f'echo "reads_done = {len(reads)}"', ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# RUN
+def _spiceinit(work_dir, environ):
+    root = environ.get("PDK_ROOT")
+    if not root:
+        raise BenchError("PDK_ROOT is not set")
+    source = Path(root) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
+    if not source.is_file():
+        raise BenchError(f"no {source}")
+    shutil.copyfile(source, Path(work_dir) / ".spiceinit")
+
+
+def run_ngspice(deck_text, work_dir, name):
+    work_dir = Path(work_dir)
+    deck = work_dir / f"{name}.sp"
+    log = work_dir / f"{name}.log"
+    deck.write_text(deck_text)
+    # The kit's .spiceinit loads its OSDI models from $PDK_ROOT/$PDK.
+    environ = dict(os.environ, PDK=KIT)
+    _spiceinit(work_dir, environ)
+
+    with open(log, "w") as handle:
+        completed = subprocess.run(
+            ["ngspice", "-b", deck.name],
+            cwd=work_dir,
+            stdout=handle,
+            stderr=subprocess.STDOUT,
+            env=environ,
+        )
+    text = log.read_text(errors="replace")
+    if completed.returncode != 0:
+        raise SimulationError(f"ngspice exited with {completed.returncode}, see {log}")
+    return text
+
+
+# PARSE
+def _number(text, what):
+    try:
+        value = float(text)
+    except ValueError:
+        raise LogError(f"{what} is not a number: {text!r}") from None
+    if not math.isfinite(value):
+        raise LogError(f"{what} is not finite: {text!r}")
+    return value
+
+
+def parse_reads(log_text, count):
+    """VREF of each read, in volts, from the log of a read_deck run."""
+    trouble = [line.strip() for line in log_text.splitlines() if _TROUBLE.search(line)]
+    if trouble:
+        raise SimulationError("ngspice reported: " + " | ".join(trouble[:3]))
+
+    values = {}
+    done = None
+    for line in log_text.splitlines():
+        match = _VALUE.match(line)
+        if match:
+            kind, index, text = match.group(1), int(match.group(2)), match.group(3)
+            key = (kind, index)
+            if key in values:
+                raise LogError(f"{kind}_{index} printed twice")
+            if index >= count:
+                raise LogError(f"{kind}_{index} is beyond the {count} reads of the deck")
+            values[key] = _number(text, f"{kind}_{index}")
+            continue
+        match = _DONE.match(line)
+        if match:
+            done = match.group(1)
+
+    if done != str(count):
+        raise LogError(f"the run did not finish its {count} reads")
+    readings = []
+    for index in range(count):
+        for kind in ("settle", "read"):
+            if (kind, index) not in values:
+                raise LogError(f"no {kind}_{index} in the log")
+        drift_mv = 1000 * abs(values[("read", index)] - values[("settle", index)])
+        if drift_mv > SETTLE_LIMIT_MV:
+            raise SimulationError(
+                f"read {index} still moves {drift_mv:.3f} mV between {SETTLE_CHECK} and {READ_STOP}"
+            )
+        readings.append(values[("read", index)])
+    return readings
+
+
+def measure(bench, reads, name, root=None):
+    """VREF in mV for each read, from one ngspice run."""
+    deck = read_deck(reads, bench.includes(root), f"iliref {name} reads")
+    log_text = run_ngspice(deck, bench.work_dir, name)
+    return [1000 * value for value in parse_reads(log_text, len(reads))]
+
+
+class Reader:
+    """Trim reader: each call is one batch, run as one ngspice deck."""
+
+    def __init__(self, bench, temp_c, vdd, name):
+        self.bench = bench
+        self.temp_c = temp_c
+        self.vdd = vdd
+        self.name = name
+        self.batches = 0
+
+    def __call__(self, codes):
+        self.batches += 1
+        reads = [Read(code, self.temp_c, self.vdd) for code in codes]
+        return measure(self.bench, reads, f"{self.name}_{self.batches}")

@@ -1,0 +1,1 @@
+.param vref_target = 420
