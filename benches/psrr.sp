@@ -1,0 +1,38 @@
+Iliref supply rejection: AC on VDD, 1 pF on VREF, code 16
+.include ../cells/iliref.sp
+
+* SUPPLY AND PINS
+vsup vsrc 0 dc {vdd} ac 1
+rsup vsrc vdd 10
+vss vss 0 0
+xdut vdd vss vref t0 t1 t2 t3 t4 iliref
+cload vref vss 1p
+rt4 t4 vdd 1k
+rt3 t3 0 1k
+rt2 t2 0 1k
+rt1 t1 0 1k
+rt0 t0 0 1k
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+op
+let vref_mv = 1000 * v(vref)
+let vk2 = v(xdut.k2)
+echo "vref_mv = $&vref_mv"
+ac dec 20 10 100meg
+let rejection = -db(v(vref) / v(vsrc))
+
+* A stuck core has no D2 current and gives no figure
+if vk2 > 10m
+  meas ac db_10k find rejection at=10k
+  meas ac db_1k find rejection at=1k
+  meas ac db_1meg find rejection at=1meg
+  echo "db_10k = $&db_10k"
+  echo "db_1k = $&db_1k"
+  echo "db_1meg = $&db_1meg"
+else
+  echo "no D2 current: K2 at $&vk2 V"
+end
+.endc
+.end
