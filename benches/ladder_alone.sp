@@ -35,7 +35,7 @@ xlad vdd 0 l1 l2 lp t0 t1 t2 t3 t4 iliref_ladders
 .control
 set num_threads=1
 
-* Code 31 gives every segment with its switch off. Codes 30 to 15 turn one switch on
+* Code 31 puts every segment in series. Codes 30, 29, 27, 23 and 15 turn one switch on
 * with the rest off, so each switch sits at its highest source voltage.
 setplot const
 let segrp = vector(40)
