@@ -16,7 +16,7 @@ xcore vdd vss a b k2 lp l1 l2 tail dp dn t0 t1 t2 t3 t4 iliref_core
 xamp vdd vss vbp vbn vcp vcn tail dp dn vga iliref_amp
 xmirror vdd vg vcp a b vref iliref_mirror
 xbias vdd vss vbp vbn vcp vcn iliref_bias
-xstart vdd vss vg vbn iliref_start
+xstart vdd vss vg a vbp iliref_start
 xres a b k2 l1 l2 lp vref vss iliref_res
 xwires vss a b k2 lp l1 l2 tail dp dn vg vcp vbp vbn vcn vref iliref_wires
 cload vref vss 1p
@@ -28,9 +28,10 @@ iinj 0 vg dc 0 ac 0
 .control
 set num_threads=1
 op
-let vref_mv = 1000 * v(vref)
-let vk2 = v(k2)
-echo "vref_mv = $&vref_mv"
+let vref_op_mv = 1000 * v(vref)
+let k2_op = v(k2)
+echo "vref_op_mv = $&vref_op_mv"
+set k2_op = $&k2_op
 ac dec 20 10 1g
 alter vinj acmag = 0
 alter iinj acmag = 1
@@ -46,7 +47,7 @@ let dc_db = mag[0]
 echo "dc_gain_db = $&dc_db"
 
 * A stuck core has no D2 current and gives no figure
-if vk2 > 10m
+if $k2_op > 10m
   meas ac fc when mag=0 fall=1
   meas ac phase_c find phase at=fc
   let pm_deg = 180 + phase_c
@@ -59,7 +60,7 @@ if vk2 > 10m
   meas ac g10k find mag at=10k
   echo "gain_10k_db = $&g10k"
 else
-  echo "no D2 current: K2 at $&vk2 V"
+  echo "no D2 current: K2 at $k2_op V"
 end
 .endc
 .end

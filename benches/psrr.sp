@@ -17,22 +17,23 @@ rt0 t0 0 1k
 .control
 set num_threads=1
 op
-let vref_mv = 1000 * v(vref)
-let vk2 = v(xdut.k2)
-echo "vref_mv = $&vref_mv"
+let vref_op_mv = 1000 * v(vref)
+let k2_op = v(xdut.k2)
+echo "vref_op_mv = $&vref_op_mv"
+set k2_op = $&k2_op
 ac dec 20 10 100meg
 let rejection = -db(v(vref) / v(vsrc))
 
 * A stuck core has no D2 current and gives no figure
-if vk2 > 10m
-  meas ac db_10k find rejection at=10k
-  meas ac db_1k find rejection at=1k
-  meas ac db_1meg find rejection at=1meg
-  echo "db_10k = $&db_10k"
-  echo "db_1k = $&db_1k"
-  echo "db_1meg = $&db_1meg"
+if $k2_op > 10m
+  meas ac at_10k find rejection at=10k
+  meas ac at_1k find rejection at=1k
+  meas ac at_1meg find rejection at=1meg
+  echo "db_10k = $&at_10k"
+  echo "db_1k = $&at_1k"
+  echo "db_1meg = $&at_1meg"
 else
-  echo "no D2 current: K2 at $&vk2 V"
+  echo "no D2 current: K2 at $k2_op V"
 end
 .endc
 .end

@@ -18,11 +18,12 @@ rt0 t0 0 1k
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(vref) v(vsrc) v(vdd) v(xdut.k2) v(xdut.xbias.sense)
+save v(vref) v(vsrc) v(vdd) v(xdut.k2) v(xdut.xbias.rs)
 tran 0.1u 1m
 
 * IDLE CURRENT
-meas tran vdrop avg v(vsrc,vdd) from=900u to=1m
+let drop = v(vsrc) - v(vdd)
+meas tran vdrop avg drop from=900u to=1m
 let idd_ua = vdrop / 10 * 1e6
 echo "idd_ua = $&idd_ua"
 
@@ -39,12 +40,12 @@ end
 echo "settle_us = $&settle_us"
 
 * BIAS SETTLING
-* The beta multiplier's sense net carries its branch current as a voltage; zero current
+* The drop on the beta multiplier's source resistor carries its branch current; zero current
 * is the stuck state, which also reports the run length.
-meas tran bend avg v(xdut.xbias.sense) from=950u to=1m
+meas tran bend avg v(xdut.xbias.rs) from=950u to=1m
 let bias_settle_us = 1000
 if bend > 10m
-  let boutside = abs(v(xdut.xbias.sense) - bend) gt 0.01 * bend
+  let boutside = abs(v(xdut.xbias.rs) - bend) gt 0.01 * bend
   let bias_settle_us = 1e6 * vecmax(time * boutside)
 end
 echo "bias_settle_us = $&bias_settle_us"

@@ -4,7 +4,7 @@ xcore VDD VSS A B K2 LP L1 L2 TAIL DP DN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 iliref_co
 xamp VDD VSS VBP VBN VCP VCN TAIL DP DN VG iliref_amp
 xmirror VDD VG VCP A B VREF iliref_mirror
 xbias VDD VSS VBP VBN VCP VCN iliref_bias
-xstart VDD VSS VG VBN iliref_start
+xstart VDD VSS VG A VBP iliref_start
 xres A B K2 L1 L2 LP VREF VSS iliref_res
 xwires VSS A B K2 LP L1 L2 TAIL DP DN VG VCP VBP VBN VCN VREF iliref_wires
 .ends iliref
