@@ -6,6 +6,7 @@ Iliref codes: all 32 trim codes at 27 C and 1.2 V in one transient
 * The row sets 27 C and 1.2 V; the supply ramps up once and then stays
 vsup vsrc 0 pwl(0 0 10u {vdd})
 rsup vsrc vdd 10
+csup vdd vss 10p   $ supply decoupling beside the macro
 vss vss 0 0
 xdut vdd vss vref t0 t1 t2 t3 t4 iliref
 cload vref vss 1p

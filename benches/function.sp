@@ -5,6 +5,7 @@ Iliref function: untrimmed output at code 16 after power-up
 * 10 us ramp from zero through the supply's own 10 Ohm
 vsup vsrc 0 pwl(0 0 10u {vdd})
 rsup vsrc vdd 10
+csup vdd vss 10p   $ supply decoupling beside the macro
 vss vss 0 0
 xdut vdd vss vref t0 t1 t2 t3 t4 iliref
 cload vref vss 1p

@@ -5,6 +5,7 @@ Iliref line regulation: output over a 1.05 to 1.32 V supply at code 16
 * Power up at 1.05 V, then a slow ramp to 1.32 V so the output follows quasi-statically
 vsup vsrc 0 pwl(0 0 10u 1.05 150u 1.05 450u 1.32 500u 1.32)
 rsup vsrc vdd 10
+csup vdd vss 10p   $ supply decoupling beside the macro
 vss vss 0 0
 xdut vdd vss vref t0 t1 t2 t3 t4 iliref
 cload vref vss 1p

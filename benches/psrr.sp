@@ -4,6 +4,7 @@ Iliref supply rejection: AC on VDD, 1 pF on VREF, code 16
 * SUPPLY AND PINS
 vsup vsrc 0 dc {vdd} ac 1
 rsup vsrc vdd 10
+csup vdd vss 10p   $ supply decoupling beside the macro
 vss vss 0 0
 xdut vdd vss vref t0 t1 t2 t3 t4 iliref
 cload vref vss 1p

@@ -4,6 +4,7 @@ Iliref start-up: 10 us supply ramp from zero, 1 ms run, code 16
 * SUPPLY AND PINS
 vsup vsrc 0 pwl(0 0 10u {vdd})
 rsup vsrc vdd 10
+csup vdd vss 10p   $ supply decoupling beside the macro
 vss vss 0 0
 xdut vdd vss vref t0 t1 t2 t3 t4 iliref
 cload vref vss 1p

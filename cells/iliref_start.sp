@@ -11,13 +11,21 @@ XDS VSS VSS DS VSS sg13_lv_pmos w=5u l=2u ng=1        ; one finger of the DTMOST
 XOFF DS VBP VDD VDD sg13_lv_pmos w=0.15u l=8u ng=1    ; about 5 nA from the bias
 
 * COMPARATOR
-* KICK rises toward CT while A is below DS and falls to VSS once A is above it
+* STUCK rises toward CT while A is below DS and falls to VSS once A is above it
 XCT CT VBP VDD VDD sg13_lv_pmos w=0.3u l=2u ng=1      ; tail, about 40 nA
 XCD CD DS CT CT sg13_lv_pmos w=2u l=2u ng=1           ; 4 um2 a side, offset well under the 20 mV margin
-XCA KICK A CT CT sg13_lv_pmos w=2u l=2u ng=1
+XCA STUCK A CT CT sg13_lv_pmos w=2u l=2u ng=1
 XMD CD CD VSS VSS sg13_lv_nmos w=1u l=4u ng=1         ; mirror load, long for matching
-XMA KICK CD VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+XMA STUCK CD VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+
+* LEVEL RESTORE
+* STUCK only reaches CT, about 0.5 V at slow, so it is turned into a full-swing KICK
+* before it drives the pull-down.
+XLP RUN VBP VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1     ; about 0.1 uA pull-up, drawn only while stuck
+XLN RUN STUCK VSS VSS sg13_lv_nmos w=1u l=1u ng=1     ; uA at 0.45 V at slow, 15 nA of leakage at fast
+XIP KICK RUN VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1  ; static inverter, rail-to-rail input
+XIN KICK RUN VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
 
 * PULL-DOWN
-XPULL VG KICK VSS VSS sg13_lv_nmos w=2u l=0.25u ng=1  ; several uA at a 0.6 V gate, over the second stage's drive
+XPULL VG KICK VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1   ; about 70 uA at a full gate at slow, over the second stage's drive
 .ends iliref_start

@@ -8,7 +8,7 @@ from pathlib import Path
 
 TRIM_BITS = 5
 SUPPLY_RAMP = "10u"
-READ_STEP = "1u"
+READ_STEP = "0.2u"  # a coarser step lets the start-up edge stall some mismatch samples
 READ_STOP = "150u"
 SETTLE_CHECK = "120u"
 SETTLE_LIMIT_MV = 0.5  # largest move of VREF between the settle check and the read
@@ -118,6 +118,7 @@ def read_deck(reads, includes, title):
         "* SUPPLY AND PINS",
         f"VSUPPLY SUPPLY 0 PWL(0 0 {SUPPLY_RAMP} 0)",
         "RSUPPLY SUPPLY VDD 10",
+        "CSUPPLY VDD VSS 10p",
         "VGROUND VSS 0 0",
     ]
     for bit in range(TRIM_BITS):

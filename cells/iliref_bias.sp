@@ -1,0 +1,32 @@
+* Beta-multiplier bias with start-up for the Iliref op-amp and source cascodes
+.subckt iliref_bias VDD VSS VBP VBN VCP VCN
+
+* BETA MULTIPLIER
+XN1 VBN VBN VSS VSS sg13_lv_nmos w=4u l=2u ng=1          ; NMOS bias unit, weak inversion at 0.5 uA
+XN2A VBP VBN RS VSS sg13_lv_nmos w=4u l=2u ng=1           ; four units give the 1:4 ratio of the PTAT drop
+XN2B VBP VBN RS VSS sg13_lv_nmos w=4u l=2u ng=1
+XN2C VBP VBN RS VSS sg13_lv_nmos w=4u l=2u ng=1
+XN2D VBP VBN RS VSS sg13_lv_nmos w=4u l=2u ng=1
+XRS1 RS RSM VSS rppd w=2u l=423u b=0                     ; 110 kOhm sets n UT ln 4 / R = 0.5 uA
+XRS2 RSM VSS VSS rppd w=2u l=423u b=0
+XP1 VBP VBP VDD VDD sg13_lv_pmos w=4u l=2u ng=1           ; PMOS bias unit, 0.5 uA, Vdsat near 0.1 V
+XP2 VBN VBP VDD VDD sg13_lv_pmos w=4u l=2u ng=1          ; 1:1 mirror into the NMOS diode
+
+* PMOS CASCODE BIAS
+XNCP VCP VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1         ; half unit, 0.25 uA
+XPCP VCP VCP XP VDD sg13_lv_pmos w=1u l=1u ng=1          ; cascode replica at the source units' density
+XPCR XP VCP VDD VDD sg13_lv_pmos w=0.2u l=10u ng=1       ; triode drop of 0.2 to 0.4 V keeps the source units saturated
+
+* NMOS CASCODE BIAS
+XPCN VCN VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1         ; half unit, 0.25 uA
+XNCN VCN VCN XN VSS sg13_lv_nmos w=1u l=1u ng=1          ; cascode replica at the folded cascodes' density
+XNCR XN VCN VSS VSS sg13_lv_nmos w=0.25u l=10u ng=1      ; triode drop of 0.15 to 0.3 V under the sinks
+
+* START-UP
+* XC holds XH low through the ramp, so XS feeds the NMOS diode until the bias copy XH1 has charged
+* XH to VDD. Nothing flows once XH is up. XL lets XH fall again if the bias ever stops.
+XS VBN XH VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1          ; kick of a few uA into the NMOS diode
+XH1 XH VBP VDD VDD sg13_lv_pmos w=0.5u l=4u ng=1         ; bias copy near 30 nA charges XC in a few us
+XC XH VSS cap_cmim w=12u l=12u                           ; 0.2 pF
+XL XH VSS VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1         ; off-state leak only
+.ends iliref_bias
