@@ -46,5 +46,39 @@ dtmost:
 	done
 	$(PYTHON) tools/dtmost_summary.py build/dtmost
 
+# BLOCK BENCHES
+# A case is MOS corner, resistor and capacitor corner, temperature, supply and name. The two
+# decks of one case run side by side, so no more than two simulations run at once.
+blocks:
+	@status=0; \
+	for spec in tt:typ:27:1.2:tt ss:wcs:-40:1.05:ss_cold ff:bcs:105:1.32:ff_hot \
+	            ss:wcs:105:1.05:ss_hot ff:bcs:-40:1.05:ff_cold; do \
+	  set -- $$(echo $$spec | tr : ' '); \
+	  for bench in amp bias; do \
+	    dir=build/blocks/$${bench}_$$5; \
+	    mkdir -p $$dir; \
+	    cp $(SPICEINIT) $$dir/; \
+	    printf '.lib cornerMOSlv.lib mos_%s\n.lib cornerRES.lib res_%s\n.lib cornerCAP.lib cap_%s\n.temp %s\n.param vdd=%s\n' \
+	      $$1 $$2 $$2 $$3 $$4 > $$dir/corner.inc; \
+	    (cd $$dir && start=$$(date +%s%N) && \
+	     { $(NGSPICE) -b ../../../benches/$$bench.sp > run.log 2>&1; echo $$? > rc; } && \
+	     echo $$(( ($$(date +%s%N) - start) / 1000000 )) > run_ms) & \
+	  done; \
+	  wait; \
+	  for bench in amp bias; do \
+	    dir=build/blocks/$${bench}_$$5; \
+	    if [ "$$(cat $$dir/rc)" != 0 ]; then \
+	      echo "$$bench $$5: ngspice failed, see $$dir/run.log"; status=1; \
+	    fi; \
+	    printf '%-4s %-7s %s run_ms=%s\n' $$bench $$5 \
+	      "$$(awk '/^[a-z_]+ = / { printf "%s=%s ", $$1, $$3 } \
+	               /^sat_min_device:/ { printf "at=%s ", $$2 } \
+	               /^out of saturation:/ { printf "OUT=%s ", $$4 } \
+	               /^(bias at zero|no gain)/ { printf "[%s] ", $$0 }' $$dir/run.log)" \
+	      "$$(cat $$dir/run_ms)"; \
+	  done; \
+	done; \
+	exit $$status
+
 clean:
 	rm -rf build spec

@@ -13,10 +13,10 @@ rt0 t0 0 1k
 * CIRCUIT WITH VG BROKEN
 * VGA is the op-amp output, VG the mirror and start-up side of the break
 xcore vdd vss a b k2 lp l1 l2 tail dp dn t0 t1 t2 t3 t4 iliref_core
-xamp vdd vss vbp vbn vcp vcn tail dp dn vga iliref_amp
+xamp vdd vss vbp vbn vcn tail dp dn vga iliref_amp
 xmirror vdd vg vcp a b vref iliref_mirror
 xbias vdd vss vbp vbn vcp vcn iliref_bias
-xstart vdd vss vg a vbp iliref_start
+xstart vdd vss vg a vbp dp iliref_start
 xres a b k2 l1 l2 lp vref vss iliref_res
 xwires vss a b k2 lp l1 l2 tail dp dn vg vcp vbp vbn vcn vref iliref_wires
 cload vref vss 1p

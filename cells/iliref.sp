@@ -1,10 +1,10 @@
 * Iliref top level: no devices of its own but the estimated wire loads
 .subckt iliref VDD VSS VREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 xcore VDD VSS A B K2 LP L1 L2 TAIL DP DN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 iliref_core
-xamp VDD VSS VBP VBN VCP VCN TAIL DP DN VG iliref_amp
+xamp VDD VSS VBP VBN VCN TAIL DP DN VG iliref_amp
 xmirror VDD VG VCP A B VREF iliref_mirror
 xbias VDD VSS VBP VBN VCP VCN iliref_bias
-xstart VDD VSS VG A VBP iliref_start
+xstart VDD VSS VG A VBP DP iliref_start
 xres A B K2 L1 L2 LP VREF VSS iliref_res
 xwires VSS A B K2 LP L1 L2 TAIL DP DN VG VCP VBP VBN VCN VREF iliref_wires
 .ends iliref

@@ -1,5 +1,5 @@
 * Start-up of the Iliref core loop
-.subckt iliref_start VDD VSS VG A VBP
+.subckt iliref_start VDD VSS VG A VBP DP
 
 * DIODE REFERENCE
 * XREP copies the source current at 1/80 into XDS, a quarter of a DTMOST unit, so DS sits
@@ -19,13 +19,16 @@ XMD CD CD VSS VSS sg13_lv_nmos w=1u l=4u ng=1         ; mirror load, long for ma
 XMA STUCK CD VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 
 * LEVEL RESTORE
-* STUCK only reaches CT, about 0.5 V at slow, so it is turned into a full-swing KICK
-* before it drives the pull-down.
+* STUCK only reaches CT, about 0.5 V at slow, so RUN is made full swing before it
+* gates the injection.
 XLP RUN VBP VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1     ; about 0.1 uA pull-up, drawn only while stuck
 XLN RUN STUCK VSS VSS sg13_lv_nmos w=1u l=1u ng=1     ; uA at 0.45 V at slow, 15 nA of leakage at fast
-XIP KICK RUN VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1  ; static inverter, rail-to-rail input
-XIN KICK RUN VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
 
-* PULL-DOWN
-XPULL VG KICK VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1   ; about 70 uA at a full gate at slow, over the second stage's drive
+* INJECTION
+* While stuck, current is pushed into the op-amp's folding node DP. It exceeds the 1.5 uA
+* sink, so OUT1 rises, the second stage lets go and its sink pulls VG down. The kick
+* acts through the op-amp rather than against it, so nothing winds up, and it ends
+* with the core carrying too much current, away from the stuck state.
+XIB IB VBP VDD VDD sg13_lv_pmos w=24u l=2u ng=6       ; six PMOS bias units, 3 uA
+XIS DP RUN IB VDD sg13_lv_pmos w=1u l=0.5u ng=1       ; switch, on while RUN is low
 .ends iliref_start
