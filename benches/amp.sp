@@ -80,7 +80,7 @@ end
 * under zero is listed.
 let sat_min_mv = 1e6
 set sat_min_device = none
-foreach device xamp.xt xamp.xbp xamp.xlp xamp.xln xamp.xo xpair.xpb_1 xpair.xpa_1
+foreach device xamp.xt xamp.xbp xamp.xbp2 xamp.xlp xamp.xln xamp.xo xpair.xpb_1 xpair.xpa_1
   let vds = @n.{$device}.nsg13_lv_pmos[vds]
   let vdsat = @n.{$device}.nsg13_lv_pmos[vdss]
   let margin_mv = 1000 * (vds - vdsat)

@@ -16,21 +16,18 @@ xwires vss vss vss vss vss vss vss vss vss vss vss vcp vbp vbn vcn vss iliref_wi
 * Copies of the devices each line drives in the top level, with drain, source and bulk on
 * their own rail so that they draw no current from the line. The sizes follow the op-amp,
 * mirror and start-up cells and must be kept in step with them.
-xload_vbp_tail vdd vbp vdd vdd sg13_lv_pmos w=8u l=2u ng=2        $ op-amp tail
+xload_vbp_tail vdd vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=4       $ op-amp tail
+xload_vbp_bp vdd vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1          $ op-amp sink bias
+xload_vbp_bp2 vdd vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1         $ op-amp cascode bias
 xload_vbp_off vdd vbp vdd vdd sg13_lv_pmos w=0.15u l=8u ng=1      $ start-up XOFF
 xload_vbp_ct vdd vbp vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1        $ start-up XCT
 xload_vbp_lp vdd vbp vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1        $ start-up XLP
-xload_vbn_sp vss vbn vss vss sg13_lv_nmos w=12u l=2u ng=3         $ op-amp folded sinks
-xload_vbn_sn vss vbn vss vss sg13_lv_nmos w=12u l=2u ng=3
 xload_vbn_os vss vbn vss vss sg13_lv_nmos w=40u l=2u ng=10        $ op-amp second-stage sink
-xload_vcp_pcp vdd vcp vdd vdd sg13_lv_pmos w=2u l=1u ng=1         $ op-amp PMOS cascodes
-xload_vcp_pcn vdd vcp vdd vdd sg13_lv_pmos w=2u l=1u ng=1
+xload_vbn_ib vss vbn vss vss sg13_lv_nmos w=24u l=2u ng=6         $ start-up kick
 xload_vcp_ca vdd vcp vdd vdd sg13_lv_pmos w=10u l=1u ng=1         $ mirror cascodes
 xload_vcp_cb1 vdd vcp vdd vdd sg13_lv_pmos w=10u l=1u ng=1
 xload_vcp_cb2 vdd vcp vdd vdd sg13_lv_pmos w=10u l=1u ng=1
 xload_vcp_cr vdd vcp vdd vdd sg13_lv_pmos w=10u l=1u ng=1
-xload_vcn_ncp vss vcn vss vss sg13_lv_nmos w=4u l=1u ng=1         $ op-amp NMOS cascodes
-xload_vcn_ncn vss vcn vss vss sg13_lv_nmos w=4u l=1u ng=1
 xload_vcn_osc vss vcn vss vss sg13_lv_nmos w=20u l=1u ng=4        $ second-stage cascode
 
 * RS REPLICA

@@ -16,7 +16,7 @@ xcore vdd vss a b k2 lp l1 l2 tail dp dn t0 t1 t2 t3 t4 iliref_core
 xamp vdd vss vbp vbn vcn tail dp dn vg iliref_amp
 xmirror vdd vg vcp asrc b vref iliref_mirror
 xbias vdd vss vbp vbn vcp vcn iliref_bias
-xstart vdd vss vg a vbp dp iliref_start
+xstart vdd vss vg a vbp vbn dp dn iliref_start
 xres ares b k2res l1 l2 lp vref vss iliref_res
 xwires vss a b k2 lp l1 l2 tail dp dn vg vcp vbp vbn vcn vref iliref_wires
 cload vref vss 1p

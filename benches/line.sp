@@ -2,8 +2,9 @@ Iliref line regulation: output over a 1.05 to 1.32 V supply at code 16
 .include ../cells/iliref.sp
 
 * SUPPLY
-* Power up at 1.05 V, then a slow ramp to 1.32 V so the output follows quasi-statically
-vsup vsrc 0 pwl(0 0 10u 1.05 150u 1.05 450u 1.32 500u 1.32)
+* Power up at the corner's supply, sag to 1.05 V, then a slow ramp to 1.32 V so the
+* output follows quasi-statically
+vsup vsrc 0 pwl(0 0 10u {vdd} 100u {vdd} 120u 1.05 150u 1.05 450u 1.32 500u 1.32)
 rsup vsrc vdd 10
 csup vdd vss 10p   $ supply decoupling beside the macro
 vss vss 0 0
@@ -11,7 +12,7 @@ xdut vdd vss vref t0 t1 t2 t3 t4 iliref
 cload vref vss 1p
 
 * code 16
-vt4 t4s 0 pwl(0 0 10u 1.05 150u 1.05 450u 1.32 500u 1.32)
+vt4 t4s 0 pwl(0 0 10u {vdd} 100u {vdd} 120u 1.05 150u 1.05 450u 1.32 500u 1.32)
 rt4 t4s t4 1k
 rt3 t3 0 1k
 rt2 t2 0 1k

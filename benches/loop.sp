@@ -16,7 +16,7 @@ xcore vdd vss a b k2 lp l1 l2 tail dp dn t0 t1 t2 t3 t4 iliref_core
 xamp vdd vss vbp vbn vcn tail dp dn vga iliref_amp
 xmirror vdd vg vcp a b vref iliref_mirror
 xbias vdd vss vbp vbn vcp vcn iliref_bias
-xstart vdd vss vg a vbp dp iliref_start
+xstart vdd vss vg a vbp vbn dp dn iliref_start
 xres a b k2 l1 l2 lp vref vss iliref_res
 xwires vss a b k2 lp l1 l2 tail dp dn vg vcp vbp vbn vcn vref iliref_wires
 cload vref vss 1p
@@ -24,6 +24,9 @@ cload vref vss 1p
 vinj vga vg dc 0 ac 1
 iinj 0 vg dc 0 ac 0
 
+* The self-biased loops have a zero-current solution that a plain operating point can
+* land in at the slow corner, so the search starts near the running state
+.nodeset v(vg)={vdd-0.5} v(a)=0.3 v(b)=0.3 v(k2)=0.04 v(vref)=0.42
 .options method=gear reltol=1e-4
 .control
 set num_threads=1

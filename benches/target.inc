@@ -1,1 +1,1 @@
-.param vref_target_mv = 420
+.param vref_target_mv = 424

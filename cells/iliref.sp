@@ -4,7 +4,7 @@ xcore VDD VSS A B K2 LP L1 L2 TAIL DP DN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 iliref_co
 xamp VDD VSS VBP VBN VCN TAIL DP DN VG iliref_amp
 xmirror VDD VG VCP A B VREF iliref_mirror
 xbias VDD VSS VBP VBN VCP VCN iliref_bias
-xstart VDD VSS VG A VBP DP iliref_start
+xstart VDD VSS VG A VBP VBN DP DN iliref_start
 xres A B K2 L1 L2 LP VREF VSS iliref_res
 xwires VSS A B K2 LP L1 L2 TAIL DP DN VG VCP VBP VBN VCN VREF iliref_wires
 .ends iliref
@@ -26,7 +26,7 @@ cwdn DN VSS 15f     $ pair drain to folding node
 cwvg VG VSS 40f     $ second stage to four mirror units and start-up, about 350 um
 cwvcp VCP VSS 40f   $ bias to mirror and amp cascodes
 cwvbp VBP VSS 20f   $ bias to tail source
-cwvbn VBN VSS 30f   $ bias to amp sinks and start-up
+cwvbn VBN VSS 30f   $ bias to second-stage sink and start-up kick
 cwvcn VCN VSS 20f   $ bias to amp cascodes
 cwvref VREF VSS 20f $ mirror output to ROUT and pin
 .ends iliref_wires

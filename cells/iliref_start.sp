@@ -1,5 +1,5 @@
 * Start-up of the Iliref core loop
-.subckt iliref_start VDD VSS VG A VBP DP
+.subckt iliref_start VDD VSS VG A VBP VBN DP DN
 
 * DIODE REFERENCE
 * XREP copies the source current at 1/80 into XDS, a quarter of a DTMOST unit, so DS sits
@@ -19,16 +19,26 @@ XMD CD CD VSS VSS sg13_lv_nmos w=1u l=4u ng=1         ; mirror load, long for ma
 XMA STUCK CD VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 
 * LEVEL RESTORE
-* STUCK only reaches CT, about 0.5 V at slow, so RUN is made full swing before it
-* gates the injection.
+* STUCK only reaches CT, about 0.5 V at slow, so it is made full swing before it
+* gates the kick.
 XLP RUN VBP VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1     ; about 0.1 uA pull-up, drawn only while stuck
 XLN RUN STUCK VSS VSS sg13_lv_nmos w=1u l=1u ng=1     ; uA at 0.45 V at slow, 15 nA of leakage at fast
+XIP KICK RUN VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1  ; static inverter, rail-to-rail input
+XIN KICK RUN VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
 
-* INJECTION
-* While stuck, current is pushed into the op-amp's folding node DP. It exceeds the 1.5 uA
-* sink, so OUT1 rises, the second stage lets go and its sink pulls VG down. The kick
-* acts through the op-amp rather than against it, so nothing winds up, and it ends
-* with the core carrying too much current, away from the stuck state.
-XIB IB VBP VDD VDD sg13_lv_pmos w=24u l=2u ng=6       ; six PMOS bias units, 3 uA
-XIS DP RUN IB VDD sg13_lv_pmos w=1u l=0.5u ng=1       ; switch, on while RUN is low
+* KICK
+* While stuck, current is drawn from the op-amp's folding node DN. It is more than the
+* pair's tail can return, so the mirror's diode side carries it, OUT1 rises, the second
+* stage lets go and its sink pulls VG down. The kick acts through the op-amp rather than
+* against it, so nothing winds up, and it ends with the core carrying too much current,
+* away from the stuck state. Drawing from DN, never pushing into DP, keeps the pair's
+* drains below its tail, so the kick also holds in a DC operating point.
+XIB DN VBN IB VSS sg13_lv_nmos w=24u l=2u ng=6       ; six NMOS bias units, 3 uA
+XIS IB KICK VSS VSS sg13_lv_nmos w=2u l=2u ng=1       ; switch under the source
+
+* KICK DUMMY
+* An off switch still leaks several nA at fast and 105 C, which would read as op-amp
+* offset. The same path, never switched on, draws the same leakage from DP.
+XIBD DP VBN IBD VSS sg13_lv_nmos w=24u l=2u ng=6
+XISD IBD VSS VSS VSS sg13_lv_nmos w=2u l=2u ng=1
 .ends iliref_start

@@ -43,8 +43,10 @@ cases S1 to S3. Each finding below names the run or test that covers it.
    * - R5
      - Op-amp offset reaches VREF about 5.4 times and 100 um2 sources give 6 mV sigma.
      - serious
-     - Source units of 128 um2 near gm/I of 10 /V, input pair of 300 um2 a side.
-     - mismatch_yield row (40 samples at slow)
+     - Source units of 128 um2 near gm/I of 10 /V, input pair of 300 um2 a side. The
+       devices behind the pair turned out to dominate (8.5 mV of sigma from the op-amp
+       alone), so the tail went to 2 uA and the folded sinks were degenerated.
+     - mismatch_yield row (40 samples at slow); the runs in the design notes
    * - R6
      - Cc of 2 pF and a 2 uA second stage cross at 2.5 MHz near the node-B pole, 35 degrees.
      - serious
@@ -79,20 +81,24 @@ cases S1 to S3. Each finding below names the run or test that covers it.
        cover against 9 mV of three-sigma mismatch, and neither the function row (no
        mismatch) nor mismatch_yield (slow only) shows it.
      - serious
-     - Open: the span and the step limit pull against each other.
-     - not yet covered
+     - Held in the first circuit: its 40 slow samples spread 9 mV in sigma and some fell
+       beyond code 31. The op-amp was reworked to 3.3 mV of sigma and the target placed
+       between the slow and fast ranges, which leaves 12.1 and 13.0 mV of cover at 27 C
+       and 1.2 V against about 10 mV of three sigma. Still open: no row subtracts the
+       three sigma or runs the crossings.
+     - mismatch_yield row; codes bench at each corner; listed on the pending list
    * - S2
      - The whole-circuit rows judge the schematic, so a 0.5 pF coupling from VDD to node B
        in the drawn core (6 mV/V at 10 kHz) or the wire resistance around the RP units
        would pass unseen.
      - serious
-     - Use the extracted core inside the top for every row but mismatch_yield, once the
-       core is drawn.
-     - not yet covered (the core is not drawn)
+     - Not built yet: once the core is drawn, its extracted netlist goes inside the top
+       for every row but mismatch_yield, and each figure names its source.
+     - listed on the pending list (the core is not drawn)
    * - S3
      - The gain trim flattens constant errors only. A PTAT mismatch error keeps part of
        its value as drift, and a mirror error of 6 mV at 27 C falls to 5 mV over the range
        because gm/I of the sources changes, leaving 2 mV of slope.
      - serious
-     - Open: drift of trimmed mismatch samples is not run yet.
-     - not yet covered
+     - Still open. DRIFT_MISMATCH_RESULT
+     - listed on the pending list

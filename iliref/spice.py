@@ -8,7 +8,8 @@ from pathlib import Path
 
 TRIM_BITS = 5
 SUPPLY_RAMP = "10u"
-READ_STEP = "0.2u"  # a coarser step lets the start-up edge stall some mismatch samples
+READ_STEP = "0.1u"
+RETRY_STEP = "0.05u"
 READ_STOP = "150u"
 SETTLE_CHECK = "120u"
 SETTLE_LIMIT_MV = 0.5  # largest move of VREF between the settle check and the read
@@ -18,6 +19,7 @@ TOP_CELL_FILE = Path("cells") / "iliref.sp"
 _TOP_CELL = re.compile(r"^\s*\.subckt\s+iliref\s", re.IGNORECASE | re.MULTILINE)
 _VALUE = re.compile(r"^\s*(read|settle)_(\d+)\s*=\s*(\S+)")
 _DONE = re.compile(r"^\s*reads_done\s*=\s*(\S+)")
+_STALL = re.compile(r"timestep too small", re.IGNORECASE)
 _TROUBLE = re.compile(r"error|timestep too small|aborted|failed|fatal|singular", re.IGNORECASE)
 
 
@@ -106,7 +108,7 @@ def _ramp(level):
     return f"[ 0 0 {SUPPLY_RAMP} {level:.6g} ]"
 
 
-def read_deck(reads, includes, title):
+def read_deck(reads, includes, title, step=READ_STEP):
     """Deck reading VREF at the end of a power-up transient for each read."""
     if not reads:
         raise ValueError("a deck needs at least one read")
@@ -147,7 +149,7 @@ def read_deck(reads, includes, title):
         for bit, level in enumerate(trim_levels(read.code, read.vdd)):
             lines.append(f"alter @vtrim{bit}[pwl] = {_ramp(level)}")
         lines += [
-            f"tran {READ_STEP} {READ_STOP}",
+            f"tran {step} {READ_STOP}",
             f"meas tran settle_{index} find v(vref) at={SETTLE_CHECK}",
             f"meas tran read_{index} find v(vref) at={READ_STOP}",
         ]
@@ -239,10 +241,18 @@ def parse_reads(log_text, count):
     return readings
 
 
-def measure(bench, reads, name, root=None):
+def measure(bench, reads, name, root=None, runner=None):
     """VREF in mV for each read, from one ngspice run."""
-    deck = read_deck(reads, bench.includes(root), f"iliref {name} reads")
-    log_text = run_ngspice(deck, bench.work_dir, name)
+    runner = run_ngspice if runner is None else runner
+    includes = bench.includes(root)
+    title = f"iliref {name} reads"
+    log_text = runner(read_deck(reads, includes, title), bench.work_dir, name)
+
+    # ngspice can stop with 'timestep too small' on the edge of the start-up kick, at -40 C
+    # in about one power-up in twenty on a 0.2 us step. Such a batch is run once more on a
+    # finer step, with the same circuit and so the same mismatch draw; a second stop is an error.
+    if _STALL.search(log_text):
+        log_text = runner(read_deck(reads, includes, title, step=RETRY_STEP), bench.work_dir, f"{name}_retry")
     return [1000 * value for value in parse_reads(log_text, len(reads))]
 
 

@@ -138,3 +138,49 @@ def test_box_method_span():
 def test_box_method_needs_room_temperature():
     with pytest.raises(ValueError):
         box_ppm_per_c((-40, 105), [419.0, 421.0])
+
+
+# RETRY ON A SIMULATOR STOP
+class ScriptedRunner:
+    def __init__(self, logs):
+        self.logs = list(logs)
+        self.decks = []
+
+    def __call__(self, deck_text, work_dir, name):
+        self.decks.append((name, deck_text))
+        return self.logs.pop(0)
+
+
+def stub_bench(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt iliref VDD VSS VREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4\n.ends\n")
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    return spice.Bench(tmp_path, header, netlist, "tt", 1.2, 27.0)
+
+
+def three_reads():
+    return [spice.Read(code, 27.0, 1.2) for code in (0, 31, 16)]
+
+
+def test_stall_is_run_again_on_a_finer_step(tmp_path):
+    runner = ScriptedRunner([log("ngspice_error.log"), log("ngspice_good.log")])
+    values = spice.measure(stub_bench(tmp_path), three_reads(), "b", runner=runner)
+    assert values == pytest.approx([441.7681, 398.4613, 418.9927])
+    assert [name for name, _ in runner.decks] == ["b", "b_retry"]
+    assert f"tran {spice.READ_STEP} " in runner.decks[0][1]
+    assert f"tran {spice.RETRY_STEP} " in runner.decks[1][1]
+
+
+def test_second_stall_is_an_error(tmp_path):
+    runner = ScriptedRunner([log("ngspice_error.log"), log("ngspice_error.log")])
+    with pytest.raises(spice.SimulationError):
+        spice.measure(stub_bench(tmp_path), three_reads(), "b", runner=runner)
+    assert len(runner.decks) == 2
+
+
+def test_other_failure_is_not_run_again(tmp_path):
+    runner = ScriptedRunner([log("ngspice_unsettled.log")])
+    with pytest.raises(spice.SimulationError):
+        spice.measure(stub_bench(tmp_path), three_reads(), "b", runner=runner)
+    assert len(runner.decks) == 1
