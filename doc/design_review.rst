@@ -100,5 +100,8 @@ cases S1 to S3. Each finding below names the run or test that covers it.
        its value as drift, and a mirror error of 6 mV at 27 C falls to 5 mV over the range
        because gm/I of the sources changes, leaving 2 mV of slope.
      - serious
-     - Still open. DRIFT_MISMATCH_RESULT
+     - Still open. A first look, ``signoff sim signoff/iliref.toml drift --corner tt
+       --samples 10``, trimmed ten mismatch samples at tt and gave 72.1 to 86.9 ppm/C
+       against 77.5 ppm/C without mismatch, about 0.6 mV of added slope. The slow and fast
+       corners, where the nominal margin is smaller or gone, were not run with mismatch.
      - listed on the pending list
