@@ -82,11 +82,12 @@ cases S1 to S3. Each finding below names the run or test that covers it.
        mismatch) nor mismatch_yield (slow only) shows it.
      - serious
      - Held in the first circuit: its 40 slow samples spread 9 mV in sigma and some fell
-       beyond code 31. The op-amp was reworked to 3.3 mV of sigma and the target placed
-       between the slow and fast ranges, which leaves 12.1 and 13.0 mV of cover at 27 C
-       and 1.2 V against about 10 mV of three sigma. Still open: no row subtracts the
-       three sigma or runs the crossings.
-     - mismatch_yield row; codes bench at each corner; listed on the pending list
+       beyond code 31. The op-amp was reworked to 3.0 mV of sigma and the target placed
+       between the slow and fast ranges, which leaves 12.1 and 13.1 mV of cover at 27 C
+       and 1.2 V. The project row cover_mismatch holds the cover to 9 mV, three sigma at
+       the budget's 3 mV, at tt, slow and fast. Still open at the resistor crossings, which
+       are not run.
+     - cover_mismatch and mismatch_yield rows; the crossings are on the pending list
    * - S2
      - The whole-circuit rows judge the schematic, so a 0.5 pF coupling from VDD to node B
        in the drawn core (6 mV/V at 10 kHz) or the wire resistance around the RP units
@@ -100,8 +101,9 @@ cases S1 to S3. Each finding below names the run or test that covers it.
        its value as drift, and a mirror error of 6 mV at 27 C falls to 5 mV over the range
        because gm/I of the sources changes, leaving 2 mV of slope.
      - serious
-     - Still open. A first look, ``signoff sim signoff/iliref.toml drift --corner tt
-       --samples 10``, trimmed ten mismatch samples at tt and gave 72.1 to 86.9 ppm/C
-       against 77.5 ppm/C without mismatch, about 0.6 mV of added slope. The slow and fast
-       corners, where the nominal margin is smaller or gone, were not run with mismatch.
+     - Still open. A first look, ``signoff sim signoff/iliref.toml drift --corner CORNER
+       --samples 10``, trimmed ten mismatch samples and gave 72.9 to 86.1 ppm/C at tt
+       (77.5 without mismatch) and 69.9 to 84.8 ppm/C at slow (77.1), so mismatch adds up
+       to about 0.6 mV of slope here rather than 2 mV. The fast corner, which misses the
+       drift row without mismatch, was not run with it.
      - listed on the pending list

@@ -15,7 +15,7 @@ code in production.
                  ┌──────┴──────┐  ┌─────┴──────┐           ┌──────┴──────┐
                  │ iliref_bias │  │ iliref_amp │           │iliref_mirror│
                  │ beta mult.  │  │ folded +CS ├── VG ─────┤ 4 cascoded  │
-                 │ + start-up  │  │ Miller 6 pF│           │ PMOS units  │
+                 │ + start-up  │  │ Miller 5 pF│           │ PMOS units  │
                  └──┬──────────┘  └──┬────┬───┘           └─┬───┬───┬───┘
           VBP VBN VCP VCN            │DP DN│TAIL             A│  B│   │VREF
                     │          ┌─────┴────┴───┐             │   │   │
@@ -46,38 +46,36 @@ since neither is built yet. The limits are the specification's.
 
 | row | limit | tt | worst of tt, slow and fast |
 |---|---|---|---|
-| function_tt: untrimmed VREF, code 16 | 400 to 500 mV | 421.9 mV | (tt only) |
+| function_tt: untrimmed VREF, code 16 | 400 to 500 mV | 422.0 mV | (tt only) |
 | function: target inside the code range, 27 C, 1.2 V | at least 0 mV | 41.0 mV | 12.1 mV (slow) |
-| trim_error after the production trim | within 3 mV | 0.79 mV | 0.88 mV (slow) |
+| cover_mismatch (project row): the same cover | at least 9 mV | 41.0 mV | 12.1 mV (slow) |
+| trim_error after the production trim | within 3 mV | 0.84 mV | 0.94 mV (slow) |
 | trim_target | 400 to 500 mV | 424 mV | 424 mV |
 | trim_step, largest step between codes | at most 4 mV | 3.52 mV | 3.74 mV (slow) |
 | switch_ron, switch against its segment | at most 0.1 | 0.0123 | 0.0145 (fast) |
 | mismatch_yield, 40 trimmed samples | at least 0.975 | (slow only) | 1.0, 40 of 40 (slow) |
 | diode_current_min, a D2 unit | at least 0.1 uA | 0.154 uA | 0.139 uA (slow) |
 | diode_current_max, D1 | at most 2 uA | 1.18 uA | 1.33 uA (fast) |
-| drift, box method, -40 to 105 C | at most 100 ppm/C | 77.5 ppm/C | **107.7 ppm/C (fast), pending** |
-| line, 1.05 to 1.32 V | at most 1.5 mV | 0.165 mV | 0.165 mV (tt) |
-| psrr at 10 kHz into 1 pF | at least 45 dB | 50.6 dB | 47.1 dB (slow) |
+| drift, box method, -40 to 105 C | at most 100 ppm/C | 77.5 ppm/C | **107.3 ppm/C (fast), pending** |
+| line, 1.05 to 1.32 V | at most 1.5 mV | 0.19 mV | 0.30 mV (fast) |
+| psrr at 10 kHz into 1 pF | at least 45 dB | 53.1 dB | 49.3 dB (slow) |
 | supply_current | at most 24 uA | 21.1 uA | (tt only) |
-| startup, VREF within 1% | at most 100 us | 10.2 us | 12.1 us (slow) |
+| startup, VREF within 1% | at most 100 us | 10.8 us | 11.9 us (slow) |
 | bias_startup | at most 100 us | 9.5 us | 10.8 us (slow) |
-| loop_phase_margin | at least 45 deg | 70.1 deg | 68.2 deg (slow) |
-| loop_gain_margin | at least 10 dB | 23.4 dB | 19.3 dB (fast) |
+| loop_phase_margin | at least 45 deg | 65.1 deg | 63.0 deg (slow) |
+| loop_gain_margin | at least 10 dB | 20.8 dB | 19.4 dB (fast) |
 | model_agreement | at most 1.5 mV | not built | not built, pending |
-| drift_stretch (gates nothing) | at most 50 ppm/C | 77.5 ppm/C | 107.7 ppm/C (fast) |
-| psrr_stretch (gates nothing) | at least 55 dB | 50.6 dB | 47.1 dB (slow) |
+| drift_stretch (gates nothing) | at most 50 ppm/C | 77.5 ppm/C | 107.3 ppm/C (fast) |
+| psrr_stretch (gates nothing) | at least 55 dB | 53.1 dB | 49.3 dB (slow) |
 
 The slow corner is ss, 1.05 V, -40 C with high-resistance rppd; the fast corner is ff,
 1.32 V, 105 C with low-resistance rppd. Rows with a stated condition (27 C and 1.2 V for
 the trim and code rows) are run at that condition on each corner's models.
 
 One run of each bench at tt (`signoff sim signoff/iliref.toml BENCH --corner tt`, the ten
-benches side by side on 8 cores) took: function 16 s, codes 54 s, trim 155 s (with its
-40 mismatch samples), drift 123 s, diode 42 s, line 19 s, psrr 21 s, startup 44 s, loop
-25 s and ladder 2 s.
-
-Rows that miss at another corner are listed in `signoff/pending` with their figures and
-reasons; CI prints that list.
+benches side by side on 8 cores) took: function 13 s, codes 48 s, trim 155 s (with its
+40 mismatch samples), drift 121 s, diode 36 s, line 16 s, psrr 19 s, startup 41 s, loop
+26 s and ladder 2 s.
 
 ## Set-up and use
 
