@@ -88,7 +88,7 @@ means that everything still failing is on the pending list.
     make test    # what CI runs: pytest, then signoff run on each configuration in signoff/
 
 `bash .ci/run` installs what the tests need and calls `make test`. Its last run on a clean
-clone took 228 s on 8 cores (SIGNOFF OPEN, with drift at fast and the model row on the pending list). Other targets: `make dtmost` (DTMOST characterisation, summary in
+clone took 232 s on 8 cores (SIGNOFF OPEN, with drift at fast and the model row on the pending list). Other targets: `make dtmost` (DTMOST characterisation, summary in
 doc/design_notes.rst) and `make blocks` (op-amp and bias generator alone at the corners
 and crossings).
 
