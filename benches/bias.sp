@@ -24,6 +24,7 @@ xload_vbp_ct vdd vbp vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1        $ start-up XCT
 xload_vbp_lp vdd vbp vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1        $ start-up XLP
 xload_vbn_os vss vbn vss vss sg13_lv_nmos w=40u l=2u ng=10        $ op-amp second-stage sink
 xload_vbn_ib vss vbn vss vss sg13_lv_nmos w=24u l=2u ng=6         $ start-up kick
+xload_vbn_ibd vss vbn vss vss sg13_lv_nmos w=24u l=2u ng=6        $ start-up kick dummy
 xload_vcp_ca vdd vcp vdd vdd sg13_lv_pmos w=10u l=1u ng=1         $ mirror cascodes
 xload_vcp_cb1 vdd vcp vdd vdd sg13_lv_pmos w=10u l=1u ng=1
 xload_vcp_cb2 vdd vcp vdd vdd sg13_lv_pmos w=10u l=1u ng=1

@@ -24,9 +24,6 @@ cload vref vss 1p
 vinj vga vg dc 0 ac 1
 iinj 0 vg dc 0 ac 0
 
-* The self-biased loops have a zero-current solution that a plain operating point can
-* land in at the slow corner, so the search starts near the running state
-.nodeset v(vg)={vdd-0.5} v(a)=0.3 v(b)=0.3 v(k2)=0.04 v(vref)=0.42
 .options method=gear reltol=1e-4
 .control
 set num_threads=1

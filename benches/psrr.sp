@@ -14,10 +14,7 @@ rt2 t2 0 1k
 rt1 t1 0 1k
 rt0 t0 0 1k
 
-* The self-biased loops have a zero-current solution that a plain operating point can
-* land in at the slow corner, so the search starts near the running state
-.nodeset v(xdut.vg)={vdd-0.5} v(xdut.a)=0.3 v(xdut.b)=0.3 v(xdut.k2)=0.04 v(vref)=0.42
-.options method=gear reltol=1e-4 rshunt=1e12
+.options method=gear reltol=1e-4
 .control
 set num_threads=1
 op

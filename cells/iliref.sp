@@ -21,10 +21,10 @@ cwlp LP VSS 10f     $ RP ladder top, at the core edge
 cwl1 L1 VSS 10f     $ R1 ladder top
 cwl2 L2 VSS 10f     $ R2 ladder top
 cwtail TAIL VSS 15f $ tail source to pair sources
-cwdp DP VSS 15f     $ pair drain to folding node
-cwdn DN VSS 15f     $ pair drain to folding node
+cwdp DP VSS 15f     $ pair drain to folding node and start-up dummy
+cwdn DN VSS 15f     $ pair drain to folding node and start-up kick
 cwvg VG VSS 40f     $ second stage to four mirror units and start-up, about 350 um
-cwvcp VCP VSS 40f   $ bias to mirror and amp cascodes
+cwvcp VCP VSS 40f   $ bias to the four mirror cascodes
 cwvbp VBP VSS 20f   $ bias to tail source
 cwvbn VBN VSS 30f   $ bias to second-stage sink and start-up kick
 cwvcn VCN VSS 20f   $ bias to amp cascodes
