@@ -248,9 +248,9 @@ def measure(bench, reads, name, root=None, runner=None):
     title = f"iliref {name} reads"
     log_text = runner(read_deck(reads, includes, title), bench.work_dir, name)
 
-    # ngspice can stop with 'timestep too small' on the edge of the start-up kick, at -40 C
-    # in about one power-up in twenty on a 0.2 us step. Such a batch is run once more on a
-    # finer step, with the same circuit and so the same mismatch draw; a second stop is an error.
+    # ngspice can stop with 'timestep too small' on the edge of the start-up kick at -40 C.
+    # Such a batch is run once more on a finer step, with the same circuit and so the same
+    # mismatch draw; a second stop is an error.
     if _STALL.search(log_text):
         log_text = runner(read_deck(reads, includes, title, step=RETRY_STEP), bench.work_dir, f"{name}_retry")
     return [1000 * value for value in parse_reads(log_text, len(reads))]
