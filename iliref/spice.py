@@ -6,7 +6,8 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-TRIM_BITS = 5
+from iliref.trim import TRIM_BITS
+
 SUPPLY_RAMP = "10u"
 READ_STEP = "0.1u"
 RETRY_STEP = "0.05u"

@@ -4,9 +4,9 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+TRIM_BITS = 5
 CODE_MIN = 0
-CODE_MAX = 31
-DEFAULT_CODE = 16
+CODE_MAX = 2**TRIM_BITS - 1
 FIRST_CODES = (8, 24)
 LAWS = ("inverse", "linear")
 TARGET_FILE = Path(__file__).resolve().parent.parent / "benches" / "target.inc"
