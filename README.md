@@ -40,7 +40,7 @@ code in production.
 ## Results at tt
 
 Schematic figures of every block on transistors, with junction areas and estimated wire
-loads, from `signoff run signoff/iliref.toml` run on 2026-12-25 on the circuits of this tree (tt corner: 27 C,
+loads, from the `signoff run signoff/iliref.toml` of the last `.ci/run` on a clean clone, 2026-12-25, on the circuits of this tree (tt corner: 27 C,
 1.2 V, typical models). No figure here comes from an extracted layout or from the model,
 since neither is built yet. The limits are the specification's.
 
@@ -88,7 +88,7 @@ means that everything still failing is on the pending list.
     make test    # what CI runs: pytest, then signoff run on each configuration in signoff/
 
 `bash .ci/run` installs what the tests need and calls `make test`. Its last run on a clean
-clone took 232 s on 8 cores (SIGNOFF OPEN, with drift at fast and the model row on the pending list). Other targets: `make dtmost` (DTMOST characterisation, summary in
+clone took 221 s on 8 cores (SIGNOFF OPEN, with drift at fast and the model row on the pending list). Other targets: `make dtmost` (DTMOST characterisation, summary in
 doc/design_notes.rst) and `make blocks` (op-amp and bias generator alone at the corners
 and crossings).
 
