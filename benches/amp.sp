@@ -26,8 +26,8 @@ vamp vdd vdd_amp 0   $ ammeter for the op-amp alone
 xamp vdd_amp vss vbp vbn vcn tail dp dn vg iliref_amp
 xpair a b tail dp dn input_pair
 xbias vdd vss vbp vbn vcp vcn iliref_bias
-xmirror vdd vg vcp mirror_a mirror_b mirror_ref iliref_mirror
-xwires vss mirror_a mirror_b vss vss vss vss tail dp dn vg vcp vbp vbn vcn mirror_ref iliref_wires
+xmirror vdd vg vcp mirror_a mirror_b mirror_c mirror_ref iliref_mirror
+xwires vss mirror_a mirror_b mirror_c vss vss vss vss tail dp dn vg vcp vbp vbn vcn mirror_ref iliref_wires
 
 * MIRROR LOADS
 * The A unit drives a D1 copy beside R1, as node A does in the core, so it carries the
@@ -35,7 +35,8 @@ xwires vss mirror_a mirror_b vss vss vss vss tail dp dn vg vcp vbp vbn vcn mirro
 xd1_load vss vss mirror_a vss sg13_lv_pmos w=20u l=2u ng=4
 rmirror_a mirror_a vss 181k
 rmirror_b mirror_b vss 59k
-rmirror_ref mirror_ref vss 173k
+rmirror_c mirror_c vss 200k
+rmirror_ref mirror_ref vss 193k
 
 * INVERTING INPUT
 * A D1 copy at the PTAT D1 current holds A at the core's node voltage at every corner

@@ -10,7 +10,7 @@ csup vdd vss 10p   $ supply decoupling beside the macro
 vss vss 0 0
 
 xbias vdd vss vbp vbn vcp vcn iliref_bias
-xwires vss vss vss vss vss vss vss vss vss vss vss vcp vbp vbn vcn vss iliref_wires
+xwires vss vss vss vss vss vss vss vss vss vss vss vss vcp vbp vbn vcn vss iliref_wires
 
 * GATE LOADS
 * Copies of the devices each line drives in the top level, with drain, source and bulk on

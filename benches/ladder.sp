@@ -19,7 +19,7 @@ rt4 t4s t4 1k
 irp 0 lp 1.7u
 ir1 0 l1 1.6u
 ir2 0 l2 3.2u
-xcore vdd 0 0 0 0 lp l1 l2 0 0 0 t0 t1 t2 t3 t4 iliref_core
+xcore vdd 0 0 0 0 0 lp l1 l2 0 0 0 t0 t1 t2 t3 t4 iliref_core
 
 .csparam vhigh={vdd}
 .options method=gear reltol=1e-4

@@ -27,7 +27,7 @@ ir1 0 a 1.6u
 ir2 0 b 3.2u
 iout 0 vref 2.4u
 
-xres a b k2 l1 l2 lp vref 0 iliref_res
+xres a b c k2 l1 l2 lp vref 0 iliref_res
 xlad vdd 0 l1 l2 lp t0 t1 t2 t3 t4 iliref_ladders
 
 .csparam vhigh={vdd}

@@ -1,1 +1,1 @@
-.param vref_target_mv = 424
+.param vref_target_mv = 428

@@ -1,21 +1,22 @@
 * Iliref top level: no devices of its own but the estimated wire loads
 .subckt iliref VDD VSS VREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
-xcore VDD VSS A B K2 LP L1 L2 TAIL DP DN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 iliref_core
+xcore VDD VSS A B C K2 LP L1 L2 TAIL DP DN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 iliref_core
 xamp VDD VSS VBP VBN VCN TAIL DP DN VG iliref_amp
-xmirror VDD VG VCP A B VREF iliref_mirror
+xmirror VDD VG VCP A B C VREF iliref_mirror
 xbias VDD VSS VBP VBN VCP VCN iliref_bias
 xstart VDD VSS VG A VBP VBN DP DN iliref_start
-xres A B K2 L1 L2 LP VREF VSS iliref_res
-xwires VSS A B K2 LP L1 L2 TAIL DP DN VG VCP VBP VBN VCN VREF iliref_wires
+xres A B C K2 L1 L2 LP VREF VSS iliref_res
+xwires VSS A B C K2 LP L1 L2 TAIL DP DN VG VCP VBP VBN VCN VREF iliref_wires
 .ends iliref
 
 * WIRE LOADS
 * Estimates for the floorplan of the architecture's Layout section: about 0.1 fF/um
 * of Metal2 over field plus vias; the nets run from the drawn core to the blocks
 * beside it. The benches that break a net reuse this subcircuit.
-.subckt iliref_wires VSS A B K2 LP L1 L2 TAIL DP DN VG VCP VBP VBN VCN VREF
+.subckt iliref_wires VSS A B C K2 LP L1 L2 TAIL DP DN VG VCP VBP VBN VCN VREF
 cwa A VSS 30f       $ core to mirror and resistor field, about 250 um
 cwb B VSS 30f       $ same run as A
+cwc C VSS 30f       $ core to R3 and the half source unit
 cwk2 K2 VSS 15f     $ core to RP fixed part, about 120 um
 cwlp LP VSS 10f     $ RP ladder top, at the core edge
 cwl1 L1 VSS 10f     $ R1 ladder top

@@ -1,5 +1,5 @@
 * Iliref drawn core: DTMOST array, op-amp input pair and trim ladders
-.subckt iliref_core VDD VSS A B K2 LP L1 L2 TAIL DP DN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
+.subckt iliref_core VDD VSS A B C K2 LP L1 L2 TAIL DP DN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 
 * DTMOST ARRAY
 * Every unit is 40 um2 (w=20u, l=2u, four 5 um fingers): n stays at 1.18 from 0.1 to
@@ -15,8 +15,15 @@ XD2_6 K2 K2 B K2 sg13_lv_pmos w=20u l=2u ng=4
 XD2_7 K2 K2 B K2 sg13_lv_pmos w=20u l=2u ng=4
 XD2_8 K2 K2 B K2 sg13_lv_pmos w=20u l=2u ng=4
 
+* CURVATURE DIODES
+* Two single fingers on opposite sides of the ring, centred on D1. Fed by half a source
+* unit, they run about 1.7 times denser than D1, so C sits above A and the correction
+* current through R3 costs little PTAT slope.
+XD3_1 VSS VSS C VSS sg13_lv_pmos w=5u l=2u ng=1         ; 10 um2, about 0.35 uA each at 27 C
+XD3_2 VSS VSS C VSS sg13_lv_pmos w=5u l=2u ng=1
+
 * DTMOST DUMMIES
-* Ring of sixteen around the 3 x 3 array, every terminal on VSS
+* The rest of the ring around the 3 x 3 array, every terminal on VSS
 XDD_1 VSS VSS VSS VSS sg13_lv_pmos w=20u l=2u ng=4
 XDD_2 VSS VSS VSS VSS sg13_lv_pmos w=20u l=2u ng=4
 XDD_3 VSS VSS VSS VSS sg13_lv_pmos w=20u l=2u ng=4
@@ -31,8 +38,6 @@ XDD_11 VSS VSS VSS VSS sg13_lv_pmos w=20u l=2u ng=4
 XDD_12 VSS VSS VSS VSS sg13_lv_pmos w=20u l=2u ng=4
 XDD_13 VSS VSS VSS VSS sg13_lv_pmos w=20u l=2u ng=4
 XDD_14 VSS VSS VSS VSS sg13_lv_pmos w=20u l=2u ng=4
-XDD_15 VSS VSS VSS VSS sg13_lv_pmos w=20u l=2u ng=4
-XDD_16 VSS VSS VSS VSS sg13_lv_pmos w=20u l=2u ng=4
 
 * INPUT PAIR
 * Four fingers in ABBA order, 300 um2 a side; the n-well rides on TAIL
