@@ -8,7 +8,7 @@ export PDK = ihp-sg13g2
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES = function codes trim drift diode line psrr startup loop ladder
 
-.PHONY: all test pytest signoff dtmost blocks tt clean
+.PHONY: all test pytest signoff dtmost dtmost-geometry drift-codes drift-mismatch crossings blocks tt clean
 
 all:
 	@echo "nothing to compile: the cells are hand-written SPICE"
@@ -45,6 +45,26 @@ dtmost:
 	  grep '^temp =' build/dtmost/$$corner/run.log > build/dtmost/$$corner.log; \
 	done
 	$(PYTHON) tools/dtmost_summary.py build/dtmost
+
+# RECORDS OUTSIDE CI
+# Drift at fixed codes 4, 15 and 26; drift of ten trimmed mismatch samples a corner; the
+# whole circuit at the crossings of the specification's ranges.
+drift-codes:
+	signoff sim runs/records.toml drift_codes --corner tt,slow,fast -j 3 --out build/records/drift_codes
+
+drift-mismatch:
+	signoff sim signoff/iliref.toml drift --corner tt,slow,fast --samples 10 -j 4 --out build/records/drift_mismatch
+
+crossings:
+	signoff sim runs/crossings.toml function codes startup loop --corner ff_hot_low,ss_bcs,ff_wcs -j 4 --out build/records/crossings
+
+# DTMOST SIZES AT TT
+dtmost-geometry:
+	@mkdir -p build/dtmost_geometry
+	@cp $(SPICEINIT) build/dtmost_geometry/
+	@echo ".lib cornerMOSlv.lib mos_tt" > build/dtmost_geometry/corner.inc
+	cd build/dtmost_geometry && $(NGSPICE) -b ../../benches/dtmost_geometry.sp > run.log 2>&1
+	$(PYTHON) tools/dtmost_geometry.py build/dtmost_geometry/geometry.dat
 
 # BLOCK BENCHES
 # A case is MOS corner, resistor and capacitor corner, temperature, supply and name. The two

@@ -30,6 +30,7 @@ def main():
     print(f"ppm_per_c = {box_ppm_per_c(DRIFT_TEMPS_C, vref_mv):.3f}")
     print(f"vmax_mv = {max(vref_mv):.4f}")
     print(f"vmin_mv = {min(vref_mv):.4f}")
+    print(f"ends_mv = {vref_mv[-1] - vref_mv[0]:.4f}")
     return 0
 
 

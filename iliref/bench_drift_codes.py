@@ -1,0 +1,29 @@
+import sys
+
+from iliref import spice
+from iliref.bench_drift import DRIFT_TEMPS_C, REFERENCE_TEMP_C, box_ppm_per_c
+
+CODES = (4, 15, 26)
+
+
+def main():
+    try:
+        bench = spice.Bench.from_environment()
+        reads = [spice.Read(code, temp_c, bench.vdd) for code in CODES for temp_c in DRIFT_TEMPS_C]
+        vref_mv = spice.measure(bench, reads, "drift_codes")
+    except spice.BenchError as error:
+        print(f"bench_drift_codes: {error}", file=sys.stderr)
+        return 1
+
+    count = len(DRIFT_TEMPS_C)
+    for index, code in enumerate(CODES):
+        curve = vref_mv[index * count:(index + 1) * count]
+        print(f"ppm_per_c_{code} = {box_ppm_per_c(DRIFT_TEMPS_C, curve):.3f}")
+        print(f"ends_mv_{code} = {curve[-1] - curve[0]:.4f}")
+        print(f"box_mv_{code} = {max(curve) - min(curve):.4f}")
+        print(f"vref_mv_{code} = {curve[DRIFT_TEMPS_C.index(REFERENCE_TEMP_C)]:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
