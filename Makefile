@@ -3,12 +3,14 @@
 PYTHON ?= python3
 NGSPICE ?= ngspice
 SPICEINIT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
+KLAYOUT ?= klayout
+KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export PDK = ihp-sg13g2
 
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES = function codes trim drift diode line psrr startup loop ladder
 
-.PHONY: all test pytest signoff dtmost blocks tt clean
+.PHONY: all test pytest signoff dtmost blocks tt layout rules plot clean
 
 all:
 	@echo "nothing to compile: the cells are hand-written SPICE"
@@ -34,6 +36,17 @@ tt:
 	  echo "== $$bench"; \
 	  signoff sim signoff/iliref.toml $$bench --corner tt || exit 1; \
 	done
+
+# LAYOUT
+# The kit's PCells draw inside KLayout itself, one run for the whole core.
+layout: build/gds/iliref_core.gds
+
+build/gds/iliref_core.gds: layout/iliref_core.py cells/iliref_core.sp cells/iliref_ladders.sp
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/iliref_core.py
+
+rules: build/gds/iliref_core.gds
+	$(PYTHON) -m iliref.layout_rules build/gds/iliref_core.gds iliref_core
 
 # DTMOST CHARACTERISATION
 dtmost:
