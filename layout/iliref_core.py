@@ -347,13 +347,11 @@ def interleave(segments):
 
 
 def split_rows(order, rows):
-    total = sum(len(segment.elements) for segment in order)
-    result, count = [[]], 0
+    """Deal the segments, in order, each to the emptiest row that does not end in its own ladder."""
+    result = [[] for _ in range(rows)]
     for segment in order:
-        if count >= total * len(result) / rows and len(result) < rows:
-            result.append([])
-        result[-1].append(segment)
-        count += len(segment.elements)
+        choices = [row for row in result if not row or row[-1].ladder != segment.ladder] or result
+        min(choices, key=lambda row: sum(len(other.elements) for other in row)).append(segment)
     return result
 
 
@@ -509,33 +507,36 @@ def assemble():
     drawing = Drawing()
     top = drawing.cell(TOP)
 
-    # bands from the bottom up: drivers, ladder rows, DTMOST rows, pair
-    bands = []
+    # tiers from the bottom up: drivers, ladder rows, DTMOST rows with the pair beside the top one
     # Driver outputs sit in the ladder's upper-head strap slots, which never come down
     # into the channel above the drivers.
     pitch = microns(element[0]) + RES_GAP
     origin = microns(element[0]) / 2 - HEAD_OFFSET - 1.13 + pitch
     driver_cell, driver_points, supply, supply_rail = driver_row(drawing, drivers, pitch, origin)
-    bands.append((driver_cell, driver_points))
+    tiers = [[(driver_cell, driver_points, 0.0)]]
     rows = split_rows(interleave(segments), LADDER_ROWS)
     for index, row in reversed(list(enumerate(rows))):
-        bands.append(ladder_row(drawing, index, row, element))
+        tiers.append([(*ladder_row(drawing, index, row, element), 0.0)])
     names = defaultdict(list)
     for name in core:
         letter = {"XD1": "1", "XD2": "2", "XD3": "3", "XDD": "x"}.get(name.split("_")[0])
         if letter:
             names[letter].append(name)
+    first_dtmost = len(tiers)
     for row, map_row in reversed(list(enumerate(DTMOST_MAP))):
-        bands.append(dtmost_row(drawing, row, core, map_row, names))
+        tiers.append([(*dtmost_row(drawing, row, core, map_row, names), 0.0)])
     if any(names.values()):
         raise LayoutError(f"DTMOST units left out of the map: {sorted(sum(names.values(), []))}")
-    bands.append(pair_row(drawing, core))
+    pair_cell, pair_points = pair_row(drawing, core)
+    pair_x = tiers[-1][0][0].dbbox().right + 4.0 - pair_cell.dbbox().left
+    tiers[-1].append((pair_cell, pair_points, pair_x))
 
     # channel contents: nets and the points that reach them from below and above
-    channels = [defaultdict(list) for _ in range(len(bands) + 1)]
-    for number, (cell, points) in enumerate(bands):
-        for net, x, y, direction in points:
-            channels[number + 1 if direction == "up" else number][net].append((number, x, y))
+    channels = [defaultdict(list) for _ in range(len(tiers) + 1)]
+    for number, tier in enumerate(tiers):
+        for cell, points, shift in tier:
+            for net, x, y, direction in points:
+                channels[number + 1 if direction == "up" else number][net].append((cell, x + shift, y))
     in_channels = defaultdict(set)
     for number, nets in enumerate(channels):
         for net in nets:
@@ -544,28 +545,33 @@ def assemble():
     edge_nets = sorted(net for net, where in in_channels.items()
                        if net not in local and (len(where) > 1 or net in ports))
 
-    # stack bands and channels
     def tracked(number, net):
         return net in edge_nets or len(channels[number][net]) > 1
 
-    y, offsets, track_y = 0.0, [], {}
-    for number in range(len(bands) + 1):
+    # stack tiers and channels; the DTMOST rows keep one pitch so D2 stays centred on D1
+    heights = [max(CHANNEL_MIN, (sum(tracked(n, net) for net in nets) + 1) * TRACK_PITCH)
+               for n, nets in enumerate(channels)]
+    inside = range(first_dtmost + 1, first_dtmost + len(DTMOST_MAP))
+    for n in inside:
+        heights[n] = max(heights[m] for m in inside)
+    y, offsets, track_y, middle = 0.0, {}, {}, {}
+    for number in range(len(tiers) + 1):
+        middle[number] = y + heights[number] / 2
         nets = sorted(net for net in channels[number] if tracked(number, net))
-        height = max(CHANNEL_MIN, (len(nets) + 1) * TRACK_PITCH)
         for slot, net in enumerate(nets):
             track_y[(number, net)] = y + (slot + 1) * TRACK_PITCH
-        y += height
-        if number < len(bands):
-            box = bands[number][0].dbbox()
-            offsets.append(y - box.bottom)
-            top.insert(pya.DCellInstArray(bands[number][0].cell_index(), pya.DTrans(0, snap(y - box.bottom))))
-            y += box.height()
+        y += heights[number]
+        if number < len(tiers):
+            for cell, _, shift in tiers[number]:
+                offsets[cell.cell_index()] = y - cell.dbbox().bottom
+                top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(snap(shift), snap(y - cell.dbbox().bottom))))
+            y += max(cell.dbbox().height() for cell, _, _ in tiers[number])
 
     # edge verticals, packed into columns by their spans
     spans = {net: (min(track_y[(n, net)] for n in in_channels[net]), max(track_y[(n, net)] for n in in_channels[net]))
              for net in edge_nets}
     columns, edge_x = [], {}
-    left = min(band[0].dbbox().left for band in bands) - 1.5
+    left = min(cell.dbbox().left + shift for tier in tiers for cell, _, shift in tier) - 1.5
     for net in sorted(edge_nets, key=lambda net: spans[net]):
         for column, last in enumerate(columns):
             if last + 2 * TRACK_PITCH < spans[net][0]:
@@ -581,15 +587,15 @@ def assemble():
     for number, nets in enumerate(channels):
         for net, hits in nets.items():
             xs = []
-            for band, x, y, in hits:
-                point_y = y + offsets[band]
+            for cell, x, y, in hits:
+                point_y = y + offsets[cell.cell_index()]
                 if tracked(number, net):
                     end = track_y[(number, net)]
                     drawing.wire(top, 3, x, point_y, x, end, net)
                     drawing.stack(top, x, end, 2, 3, net)
                     xs.append(x)
                 else:
-                    end = point_y - 1.5 if band == number else point_y + 1.5
+                    end = middle[number]
                     drawing.wire(top, 3, x, point_y, x, end, net)
                     if net in ports:
                         drawing.label(top, 3, x, end, net)
@@ -603,7 +609,7 @@ def assemble():
     for net in edge_nets:
         if net in ports:
             drawing.label(top, 3, edge_x[net], spans[net][0], net)
-    drawing.label(top, 1, supply_rail[0], supply_rail[1] + offsets[0], supply)
+    drawing.label(top, 1, supply_rail[0], supply_rail[1] + offsets[driver_cell.cell_index()], supply)
     missing = [port for port in ports if port not in edge_x and port not in local]
     if missing:
         raise LayoutError(f"ports with no label: {missing}")
