@@ -16,12 +16,12 @@ all:
 	@echo "nothing to compile: the cells are hand-written SPICE"
 
 # SIGN-OFF AND TESTS
-test: all pytest signoff
+test: all pytest rules signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
@@ -47,6 +47,9 @@ build/gds/iliref_core.gds: layout/iliref_core.py cells/iliref_core.sp cells/ilir
 
 rules: build/gds/iliref_core.gds
 	$(PYTHON) -m iliref.layout_rules build/gds/iliref_core.gds iliref_core
+
+plot: build/gds/iliref_core.gds
+	$(PYTHON) layout/plot_core.py build/gds/iliref_core.gds doc/iliref_core_layout.png
 
 # DTMOST CHARACTERISATION
 dtmost:
