@@ -21,6 +21,7 @@ DTMOST_MAP = [
     "x222x",
     "xxxxx",
 ]
+DTMOST_LETTERS = {"XD1": "1", "XD2": "2", "XD3": "3", "XDD": "x"}
 PAIR_ORDER = "DABBAD"  # D end dummy, A the A-side finger, B the B-side finger
 LADDER_ROWS = 4
 
@@ -43,11 +44,11 @@ PAD = 0.4              # metal pad of a via stack, large enough for M2.d and M3.
 WIRE = 0.3             # straps, tracks and edge verticals
 TRACK_PITCH = 0.8
 WELL_SPACE = 1.8       # NW.b1, different nets
+WELL_MARGIN = 0.31     # PCell n-well around the activ
 RES_GAP = 0.4          # between rppd bodies
 HEAD_OFFSET = 0.5      # upper head straps sit left of the element centre, lower ones right
 PIECE_PITCH = 4.6      # stacked switch pieces
-CHANNEL_MIN = 2.5
-DTMOST_PITCH_X = 12.5
+CHANNEL_MIN = 2.5      # also keeps wells of neighbouring tiers apart
 
 
 class LayoutError(Exception):
@@ -256,6 +257,9 @@ def dtmost_row(drawing, row, devices, map_row, names):
     """One row of the DTMOST array: each unit in its own well, tied to its gate and drain."""
     cell = drawing.cell(f"dtmost_row{row}")
     points = []
+    slot = max(Fingers(microns(params["w"]), microns(params["l"]), int(params["ng"])).width
+               for name, (_, _, params) in devices.items() if name.split("_")[0] in DTMOST_LETTERS)
+    pitch = math.ceil((slot + 2 * WELL_MARGIN + WELL_SPACE) * 2) / 2
     for column, letter in enumerate(map_row):
         name = names[letter].pop(0)
         (drain, gate, source, bulk), model, params = devices[name]
@@ -263,7 +267,7 @@ def dtmost_row(drawing, row, devices, map_row, names):
             raise LayoutError(f"{name} is not a DTMOST unit (gate, drain and well on one net)")
         w, l, ng = microns(params["w"]), microns(params["l"]), int(params["ng"])
         fingers = Fingers(w, l, ng)
-        x = column * DTMOST_PITCH_X + (Fingers(20, 2, 4).width - fingers.width) / 2
+        x = column * pitch + (slot - fingers.width) / 2
         drawing.pcell(cell, "pmos", x, 0, w=params["w"], l=params["l"], ng=ng)
 
         # gate bar with the drain strips and the well tie above it
@@ -275,7 +279,7 @@ def dtmost_row(drawing, row, devices, map_row, names):
         tie_left, tie_right = x + fingers.gates[0][0], x + max(fingers.gates[-1][1], fingers.strips[-1] + 0.08)
         ntap(drawing, cell, tie_left, tie_right, top + 0.75)
         drawing.box(cell, "Metal1", tie_left, gate_y - 0.13, tie_right, top + 1.2)
-        drawing.box(cell, "NWell", x - 0.31, -0.31, x + fingers.width + 0.31, top + 1.56)
+        drawing.box(cell, "NWell", x - WELL_MARGIN, -WELL_MARGIN, x + fingers.width + WELL_MARGIN, top + 1.56)
 
         # source bar and the two straps
         source_y = fingers.source_bar(drawing, cell, x, 0, x + 1.0, x + 1.4)
@@ -296,6 +300,7 @@ def pair_row(drawing, devices):
     names = {letter: [n for n in devices if n.startswith(f"XP{letter}_")] for letter in "ABD"}
     points, x, tail = [], 0.0, None
     left_end = right_end = None
+    tallest = 0.0
     for position, letter in enumerate(PAIR_ORDER):
         name = names[letter].pop(0)
         (drain, gate, source, bulk), model, params = devices[name]
@@ -325,6 +330,7 @@ def pair_row(drawing, devices):
             drawing.stack(cell, gate_x, gate_y, 1, 3)
             points.append((gate, gate_x, gate_y, "up"))
         fingers.source_bar(drawing, cell, x, 0, x, x + fingers.width)
+        tallest = max(tallest, top)
         left_end = x if left_end is None else left_end
         right_end = x + fingers.width
         x += fingers.width + 1.0
@@ -332,7 +338,7 @@ def pair_row(drawing, devices):
     # shared tail bar over the well tie, and the well
     ntap(drawing, cell, left_end, right_end, -1.5)
     drawing.box(cell, "Metal1", left_end - 0.7, -1.45, right_end + 0.7, -0.3)
-    drawing.box(cell, "NWell", left_end - 1.0, -1.85, right_end + 1.0, Fingers(20, 7.5, 2).finger + 0.31)
+    drawing.box(cell, "NWell", left_end - 1.0, -1.85, right_end + 1.0, tallest + WELL_MARGIN)
     drawing.stack(cell, left_end - 0.3, -0.9, 1, 3)
     points.append((tail, left_end - 0.3, -0.9, "down"))
     return cell, points
@@ -519,7 +525,7 @@ def assemble():
         tiers.append([(*ladder_row(drawing, index, row, element), 0.0)])
     names = defaultdict(list)
     for name in core:
-        letter = {"XD1": "1", "XD2": "2", "XD3": "3", "XDD": "x"}.get(name.split("_")[0])
+        letter = DTMOST_LETTERS.get(name.split("_")[0])
         if letter:
             names[letter].append(name)
     first_dtmost = len(tiers)
@@ -528,7 +534,7 @@ def assemble():
     if any(names.values()):
         raise LayoutError(f"DTMOST units left out of the map: {sorted(sum(names.values(), []))}")
     pair_cell, pair_points = pair_row(drawing, core)
-    pair_x = tiers[-1][0][0].dbbox().right + 4.0 - pair_cell.dbbox().left
+    pair_x = tiers[-1][0][0].dbbox().right + 2 * WELL_SPACE - pair_cell.dbbox().left
     tiers[-1].append((pair_cell, pair_points, pair_x))
 
     # channel contents: nets and the points that reach them from below and above
