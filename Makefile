@@ -3,23 +3,25 @@
 PYTHON ?= python3
 NGSPICE ?= ngspice
 SPICEINIT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
+KLAYOUT ?= klayout
+KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export PDK = ihp-sg13g2
 
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES = function codes trim drift diode line psrr startup loop ladder
 
-.PHONY: all test pytest signoff dtmost dtmost-geometry drift-codes drift-mismatch crossings blocks tt clean
+.PHONY: all test pytest signoff dtmost dtmost-geometry drift-codes drift-mismatch crossings blocks tt layout rules plot clean
 
 all:
 	@echo "nothing to compile: the cells are hand-written SPICE"
 
 # SIGN-OFF AND TESTS
-test: all pytest signoff
+test: all pytest rules signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
@@ -34,6 +36,20 @@ tt:
 	  echo "== $$bench"; \
 	  signoff sim signoff/iliref.toml $$bench --corner tt || exit 1; \
 	done
+
+# LAYOUT
+# The kit's PCells draw inside KLayout itself, one run for the whole core.
+layout: build/gds/iliref_core.gds
+
+build/gds/iliref_core.gds: layout/iliref_core.py cells/iliref_core.sp cells/iliref_ladders.sp
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/iliref_core.py
+
+rules: build/gds/iliref_core.gds
+	$(PYTHON) -m iliref.layout_rules build/gds/iliref_core.gds iliref_core
+
+plot: build/gds/iliref_core.gds
+	$(PYTHON) layout/plot_core.py build/gds/iliref_core.gds doc/iliref_core_layout.png
 
 # DTMOST CHARACTERISATION
 dtmost:
