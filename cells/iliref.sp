@@ -10,22 +10,20 @@ xwires VSS A B C K2 LP L1 L2 TAIL DP DN VG VCP VBP VBN VCN VREF iliref_wires
 .ends iliref
 
 * WIRE LOADS
-* Estimates for the floorplan of the architecture's Layout section: about 0.1 fF/um
-* of Metal2 over field plus vias; the nets run from the drawn core to the blocks
-* beside it. The benches that break a net reuse this subcircuit.
+* Estimates of the runs between the drawn core and the blocks beside it: about 0.1 fF/um
+* of Metal2 over field plus vias. The wiring inside the core comes from its extraction,
+* and the ladder tops LP, L1 and L2 end at the core's edge beside the fixed resistors, so
+* they carry no estimate. The benches that break a net reuse this subcircuit.
 .subckt iliref_wires VSS A B C K2 LP L1 L2 TAIL DP DN VG VCP VBP VBN VCN VREF
 cwa A VSS 30f       $ core to mirror and resistor field, about 250 um
 cwb B VSS 30f       $ same run as A
 cwc C VSS 30f       $ core to R3 and the half source unit
 cwk2 K2 VSS 15f     $ core to RP fixed part, about 120 um
-cwlp LP VSS 10f     $ RP ladder top, at the core edge
-cwl1 L1 VSS 10f     $ R1 ladder top
-cwl2 L2 VSS 10f     $ R2 ladder top
 cwtail TAIL VSS 15f $ tail source to pair sources
 cwdp DP VSS 15f     $ pair drain to folding node and start-up dummy
 cwdn DN VSS 15f     $ pair drain to folding node and start-up kick
-cwvg VG VSS 40f     $ second stage to four mirror units and start-up, about 350 um
-cwvcp VCP VSS 40f   $ bias to the four mirror cascodes
+cwvg VG VSS 40f     $ second stage to five mirror units and start-up, about 350 um
+cwvcp VCP VSS 40f   $ bias to the five mirror cascodes
 cwvbp VBP VSS 20f   $ bias to tail source
 cwvbn VBN VSS 30f   $ bias to second-stage sink and start-up kick
 cwvcn VCN VSS 20f   $ bias to amp cascodes
