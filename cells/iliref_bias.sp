@@ -13,9 +13,14 @@ XP1 VBP VBP VDD VDD sg13_lv_pmos w=4u l=2u ng=1           ; PMOS bias unit, 0.5 
 XP2 VBN VBP VDD VDD sg13_lv_pmos w=4u l=2u ng=1          ; 1:1 mirror into the NMOS diode
 
 * PMOS CASCODE BIAS
+* The drop from VDD to XP sets the source units' VSD. XPCR alone gives a drop that doubles
+* from -40 to 105 C, too little cold or too much hot at 1.05 V. The diode XPCL beside it
+* carries nothing cold and most of the branch current hot, which holds the drop at 0.29 to
+* 0.35 V over every corner.
 XNCP VCP VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1         ; half unit, 0.25 uA
-XPCP VCP VCP XP VDD sg13_lv_pmos w=1u l=1u ng=1          ; cascode replica at the source units' density
-XPCR XP VCP VDD VDD sg13_lv_pmos w=0.2u l=10u ng=1       ; triode drop of 0.2 to 0.4 V keeps the source units saturated
+XPCP VCP VCP XP VDD sg13_lv_pmos w=1u l=1u ng=1          ; cascode replica at the cascodes' density
+XPCR XP VCP VDD VDD sg13_lv_pmos w=0.2u l=15u ng=1       ; strongly inverted, gate on VCP
+XPCL XP XP VDD VDD sg13_lv_pmos w=4u l=4u ng=1           ; clamp when hot
 
 * NMOS CASCODE BIAS
 XPCN VCN VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1         ; half unit, 0.25 uA
