@@ -6,7 +6,7 @@ SPICEINIT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 export PDK = ihp-sg13g2
 
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES = function codes trim drift diode line psrr startup loop ladder
+BENCHES = function codes trim drift diode line psrr startup loop ladder margin
 
 .PHONY: all test pytest signoff dtmost blocks tt clean
 
