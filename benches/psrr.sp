@@ -19,9 +19,9 @@ rt0 t0 0 1k
 set num_threads=1
 
 * OPERATING POINT
-* Taken from a 100 us transient power-up from zero (the transient op) with no gmin or
-* source stepping. Stepping converged or failed on details of the circuit (psrr at slow
-* stopped once the op-amp sinks were widened) and could end in the zero state.
+* Skip gmin and source stepping and take the operating point from a 100 us power-up from
+* zero (the transient op). Stepping converges or fails on small details of the circuit
+* and can end in the zero state.
 optran 0 0 0 0.1u 100u 0
 op
 let vref_op_mv = 1000 * v(vref)
