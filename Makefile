@@ -8,7 +8,7 @@ KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export PDK = ihp-sg13g2
 
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES = function codes trim drift diode line psrr startup loop ladder
+BENCHES = function codes trim drift diode line psrr startup loop ladder margin
 
 .PHONY: all test pytest signoff dtmost dtmost-geometry drift-codes drift-mismatch crossings blocks tt layout rules plot clean
 

@@ -27,6 +27,12 @@ iinj 0 vg dc 0 ac 0
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
+
+* OPERATING POINT
+* Skip gmin and source stepping and take the operating point from a 100 us power-up from
+* zero (the transient op). Stepping converges or fails on small details of the circuit
+* and can end in the zero state.
+optran 0 0 0 0.1u 100u 0
 op
 let vref_op_mv = 1000 * v(vref)
 let k2_op = v(k2)
