@@ -38,6 +38,7 @@ set pmos = ( $pmos xbias.xp2 xbias.xpcn )
 set pmos = ( $pmos xmirror.xsa xmirror.xca )
 set pmos = ( $pmos xmirror.xsb1 xmirror.xcb1 )
 set pmos = ( $pmos xmirror.xsb2 xmirror.xcb2 )
+set pmos = ( $pmos xmirror.xsc xmirror.xcc )
 set pmos = ( $pmos xmirror.xsr xmirror.xcr )
 
 * DIODE-CONNECTED DEVICES
