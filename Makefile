@@ -10,7 +10,7 @@ export PDK = ihp-sg13g2
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES = function codes trim drift diode line psrr startup loop ladder margin
 
-.PHONY: all test pytest signoff dtmost dtmost-geometry drift-codes drift-mismatch crossings blocks tt layout rules plot clean
+.PHONY: all test pytest signoff dtmost dtmost-geometry drift-codes drift-mismatch crossings blocks tt layout extracted rules plot clean
 
 all:
 	@echo "nothing to compile: the cells are hand-written SPICE"
@@ -21,7 +21,7 @@ test: all pytest rules signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: layout extracted
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
@@ -44,6 +44,11 @@ layout: build/gds/iliref_core.gds
 build/gds/iliref_core.gds: layout/iliref_core.py cells/iliref_core.sp cells/iliref_ladders.sp
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/iliref_core.py
+
+# Magic's extraction of the core, reduced for the whole-macro benches
+extracted: build/gds/iliref_core.gds
+	signoff extract signoff/iliref_core.toml iliref_core
+	$(PYTHON) -m iliref.reduce_netlist build/extracted/iliref_core.spice build/extracted/iliref_core.reduced.spice
 
 rules: build/gds/iliref_core.gds
 	$(PYTHON) -m iliref.layout_rules build/gds/iliref_core.gds iliref_core
