@@ -88,14 +88,15 @@ dtmost-geometry:
 	$(PYTHON) tools/dtmost_geometry.py build/dtmost_geometry/geometry.dat
 
 # BLOCK BENCHES
-# A case is MOS corner, resistor and capacitor corner, temperature, supply and name. The two
-# decks of one case run side by side, so no more than two simulations run at once.
+# A case is MOS corner, resistor and capacitor corner, temperature, supply and name. The three
+# decks of one case run side by side, so no more than three simulations run at once.
 blocks:
 	@status=0; \
 	for spec in tt:typ:27:1.2:tt ss:wcs:-40:1.05:ss_cold ff:bcs:105:1.32:ff_hot \
-	            ss:wcs:105:1.05:ss_hot ff:bcs:-40:1.05:ff_cold; do \
+	            ss:wcs:105:1.05:ss_hot ff:bcs:-40:1.05:ff_cold ff:bcs:105:1.05:ff_hot_low \
+	            ss:bcs:-40:1.05:ss_bcs ff:wcs:105:1.32:ff_wcs; do \
 	  set -- $$(echo $$spec | tr : ' '); \
-	  for bench in amp bias; do \
+	  for bench in amp bias ladder_alone; do \
 	    dir=build/blocks/$${bench}_$$5; \
 	    mkdir -p $$dir; \
 	    cp $(SPICEINIT) $$dir/; \
@@ -106,7 +107,7 @@ blocks:
 	     echo $$(( ($$(date +%s%N) - start) / 1000000 )) > run_ms) & \
 	  done; \
 	  wait; \
-	  for bench in amp bias; do \
+	  for bench in amp bias ladder_alone; do \
 	    dir=build/blocks/$${bench}_$$5; \
 	    if [ "$$(cat $$dir/rc)" != 0 ]; then \
 	      echo "$$bench $$5: ngspice failed, see $$dir/run.log"; status=1; \

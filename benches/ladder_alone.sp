@@ -1,9 +1,6 @@
 Iliref trim ladders alone: switch on-resistance against each segment
-* CORNER
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.temp 27
-.param vdd=1.2
+* The corner comes from corner.inc, written beside the deck by `make blocks`
+.include corner.inc
 
 .include ../cells/iliref_res.sp
 .include ../cells/iliref_ladders.sp

@@ -1,1 +1,1 @@
-.param vref_target_mv = 428
+.param vref_target_mv = 426
