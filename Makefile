@@ -78,6 +78,7 @@ drift-mismatch:
 
 crossings:
 	signoff sim runs/crossings.toml function codes startup loop --corner ff_hot_low,ss_bcs,ff_wcs -j 4 --out build/records/crossings
+	signoff sim runs/crossings.toml ladder diode --corner ss_hot_bcs,ff_hot_low,ss_bcs,ff_wcs -j 4 --out build/records/crossings_ladder
 
 # DTMOST SIZES AT TT
 dtmost-geometry:
@@ -88,15 +89,15 @@ dtmost-geometry:
 	$(PYTHON) tools/dtmost_geometry.py build/dtmost_geometry/geometry.dat
 
 # BLOCK BENCHES
-# A case is MOS corner, resistor and capacitor corner, temperature, supply and name. The three
-# decks of one case run side by side, so no more than three simulations run at once.
+# A case is MOS corner, resistor and capacitor corner, temperature, supply and name. The two
+# decks of one case run side by side, so no more than two simulations run at once.
 blocks:
 	@status=0; \
 	for spec in tt:typ:27:1.2:tt ss:wcs:-40:1.05:ss_cold ff:bcs:105:1.32:ff_hot \
 	            ss:wcs:105:1.05:ss_hot ff:bcs:-40:1.05:ff_cold ff:bcs:105:1.05:ff_hot_low \
 	            ss:bcs:-40:1.05:ss_bcs ff:wcs:105:1.32:ff_wcs; do \
 	  set -- $$(echo $$spec | tr : ' '); \
-	  for bench in amp bias ladder_alone; do \
+	  for bench in amp bias; do \
 	    dir=build/blocks/$${bench}_$$5; \
 	    mkdir -p $$dir; \
 	    cp $(SPICEINIT) $$dir/; \
@@ -107,7 +108,7 @@ blocks:
 	     echo $$(( ($$(date +%s%N) - start) / 1000000 )) > run_ms) & \
 	  done; \
 	  wait; \
-	  for bench in amp bias ladder_alone; do \
+	  for bench in amp bias; do \
 	    dir=build/blocks/$${bench}_$$5; \
 	    if [ "$$(cat $$dir/rc)" != 0 ]; then \
 	      echo "$$bench $$5: ngspice failed, see $$dir/run.log"; status=1; \

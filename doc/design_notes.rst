@@ -31,7 +31,7 @@ mismatch against the 10 um2 of that first sweep (kit sigma 2.2 mV um / sqrt(WL))
 Core sizing
 -----------
 
-From the tt figures at 25 C:
+The first circuit was sized from the tt figures at 25 C:
 
 - RP = dV / (2 ID1) = 42.1 mV / 1.7 uA = 24.8 kOhm.
 - The CTAT slope of VA is cancelled when (R1 / 2RP) d(dV)/dT = -dVA/dT, that is
@@ -44,17 +44,80 @@ The bow left after the linear match is 4.66 mV on VA, about 4.5 mV at VREF, or
 74 ppm/C of the 100 ppm/C box before any other contribution. The PTAT bias of the
 diodes removes 0.8 mV of the bow a constant bias would give.
 
+The present core adds the curvature correction below. R1 stays at 181 kOhm, RP is
+26.59 kOhm (R1 / 2RP = 3.40), R3 is 120 kOhm from A to C with 60 kOhm from B to C, and
+ROUT is 192.7 kOhm. At tt and 27 C, ID1 is about 0.79 uA and each source unit carries
+about 2.2 uA.
+
+Curvature correction
+--------------------
+
+We chose the third-diode correction of the plan (after the 1 V curvature-compensated
+bandgap of Malcovati and others, IEEE JSSC, 2001). Two single DTMOST fingers (XD3_1 and
+XD3_2, w=5u, l=2u) sit on opposite sides of the array's ring and take half a source unit
+at node C. R3 runs from A to C and R3/2 from B to C, so D2 stays at ID1/4. The fingers run
+about 1.7 times denser than D1, so C sits 17 to 21 mV above A and the correction pulls
+little PTAT slope. The correction current (VC - VA) / R3 carries the difference between a
+diode at a near-constant current and one at a PTAT current, a T ln T term of the opposite
+sign to the DTMOST's bow.
+
+The other two options were set aside:
+
+- A DTMOST of another size. ``make dtmost-geometry`` runs eight sizes at tt at the D1
+  current with a quarter-current partner, nulls the slope of VA + (R1 / 2RP) dV and prints
+  the box. The unit in use (w=20u, l=2u) gave 4.62 mV (72.5 ppm/C) and a w=20u, l=1u unit
+  4.73 mV. Short units bow less on VA (3.66 mV at l=0.13u), but their dV is no longer
+  PTAT at low current and hot, so the box grows to 6.4 to 25 mV.
+- A hot-side correction. Its onset would have to track the device's own threshold at ff
+  and ss, and we found no such drive, so it was not simulated.
+
+The correction was sized by scratch runs (not kept) of the whole macro at code 16, with
+each fixed resistor as one rppd element and the tt ends (VREF at 105 C less VREF at
+-40 C) tilted by RP. In box terms (fixed code, ppm/C of the 27 C level):
+
+=====================================================  ======  ======  ======  =============
+variant, tt ends tilted to -0.55 mV                    tt      slow    fast    least D2 (uA)
+=====================================================  ======  ======  ======  =============
+no correction                                          73.7    77.3    87.4    0.150
+two 40 um2 units on half a source unit, R3 150 kOhm    69.8    74.7    85.7    0.127
+two 10 um2 fingers on half a source unit, R3 200 kOhm  69.2    76.0    86.8    0.144
+two 10 um2 fingers on half a source unit, R3 120 kOhm  69.7    75.5    86.5    0.140
+two 10 um2 fingers on half a source unit, R3 80 kOhm   70.7    75.1    86.0    0.137
+=====================================================  ======  ======  ======  =============
+
+A stronger correction gives little. The PTAT share must shrink as R3 falls, which raises
+ROUT / R1 from 0.96 to 1.06 and scales the DTMOST's own bow with it, so the bow at tt
+only falls from about 4.2 to 3.7 mV. At slow and fast the ends set the box: the rppd
+sheet moves ID1 by 10% and so VA by n UT ln 1.1, a PTAT slope of about 2.8 mV over the
+range at VREF, against 1.3 to 1.4 mV the other way from the ss and ff cards. We kept
+the dense fingers at 120 kOhm, which leaves the least D2 unit 0.13 uA and costs half a
+source unit (about 1.1 uA) of supply current.
+
+R3 is not trimmed. Its ladder switches would sit near the diode voltage with 0.6 V of
+gate drive at slow and a body effect, where the ground-referenced ladders have 0.95 V.
+A fixed R3 changes the correction's slope with the code by 0.09 to 0.14 mV of ends per
+code, and the RP step takes that out with the rest of the code slope: with RP stepping
+0.52% a code against 0.65% for R1 and R2, the ends at fixed codes 4 and 26 differ by
+0.3 to 0.5 mV (``make drift-codes``).
+
 Trim ladders
 ------------
 
 The ladders and fixed resistors are typed out by ``tools/gen_res.py`` from one standard
 rppd element (w=2u, l=19.85u, 2.6 kOhm). The present files were generated with
-``--rp 24750 --unit 0.0065 --rp-unit 0.00525``. R1 and R2 step by 0.65% of their code-16
-value per code and RP by 0.525%, so R1/RP rises from 7.15 at code 0 to 7.44 at code 31.
-The rise puts back PTAT in step with the code, because a higher code lowers the DTMOST
-current and so steepens VA's slope (about -0.17 mV per code over -40 to 105 C at tt with
-equal steps). The target is 424 mV, a code-15 value of the typical sweep, placed where the
-slow and fast ranges at 27 C and 1.2 V leave equal cover.
+``--rp 26590 --r1 181000 --rout 192675 --r3 120000 --unit 0.0065 --rp-unit 0.0052``.
+R1 and R2 step by 0.65% of their code-16 value per code and RP by 0.52%, so R1/RP rises
+from 6.65 at code 0 to 6.93 at code 31. The rise puts back PTAT in step with the code,
+because a higher code lowers the DTMOST current and so steepens VA's slope. R3 and R3/2
+are fixed parts of ``iliref_res``.
+
+The target is 426 mV, between codes 16 and 17 of the typical sweep. The slow range at
+27 C and 1.2 V reaches down to 415.2 mV and the fast range up to 440.5 mV, so both leave
+10.8 and 14.5 mV of cover. The crossings narrow the window to 425.0 to 427.6 mV (table
+below), and 426 mV is the value inside every range. With the lower level of the corrected
+core the span of the 1/R law is short: the steps reach 3.81 mV at slow and 3.95 mV at ss
+with low-resistance rppd, so a larger unit is not open to us, and a ladder linear in the
+code is the remaining cure.
 
 Op-amp
 ------
@@ -62,7 +125,7 @@ Op-amp
 The first stage is the PMOS pair in the drawn core (300 um2 a side, 1 uA each from a 2 uA
 tail) folded into NMOS sinks of 1.5 uA through NMOS cascodes, ending on a PMOS mirror of
 0.5 uA a side. The second stage is a PMOS common-source device of five bias units from
-VDD with a cascoded 5 uA NMOS sink, and a 5 pF MIM capacitor with a 30 kOhm zero resistor
+VDD with a cascoded 5 uA NMOS sink, and a 3.5 pF MIM capacitor with a 30 kOhm zero resistor
 sits between OUT1 and VG. The devices behind the pair set the offset, so:
 
 - the sinks (w=30u, l=12u) run close to weak inversion and are degenerated by 30 kOhm of
@@ -84,8 +147,11 @@ The Miller capacitor was 6 pF in the first cut of this op-amp, with 80 kOhm unde
 sink, which gave 47.1 dB of supply rejection at slow. At 4 pF, also with 80 kOhm, the
 rejection rose to 52.5 dB but the phase margin fell to 55.6 degrees at slow. 5 pF with the
 former 60 kOhm sinks gave 49.3 dB and 63.0 degrees there in the last whole run. With the
-present sinks, ``signoff sim`` of the psrr and loop benches at slow gives 49.5 dB and
-62.8 degrees.
+present sinks, ``signoff sim`` of the psrr and loop benches at slow gave 49.5 dB and
+62.8 degrees. The curvature network shunts A and B and took 3.5 dB of loop gain at
+10 kHz (31.4 to 28.1 dB at slow), so the rejection fell to 45.5 dB there with 5 pF.
+At 3.5 pF the last schematic run (``signoff sim ... --schematic``) gives 50.6 dB and
+62.4 degrees at slow.
 
 Cascode bias of the source units
 --------------------------------
@@ -115,17 +181,20 @@ path that is never switched on hangs on DP, so the off switch's leakage cancels.
 Ports that differ from the plan
 -------------------------------
 
-=============  ======================================  ===============================================
-block          ports                                   reason
-=============  ======================================  ===============================================
-iliref_amp     VDD VSS VBP VBN VCN TAIL DP DN VG       no VCP, since the first stage has no PMOS cascodes
-iliref_start   VDD VSS VG A VBP VBN DP DN              bias for the comparator and the kick, and the
-                                                       folding nodes the kick and its dummy act on
-=============  ======================================  ===============================================
+=============  ==============================================  ===============================================
+block          ports                                           reason
+=============  ==============================================  ===============================================
+iliref_core    VDD VSS A B C K2 LP L1 L2 TAIL DP DN TRIM0..4   C, the anode of the curvature diodes
+iliref_mirror  VDD VG VCP A B C VREF                           half a source unit into C
+iliref_res     A B C K2 L1 L2 LP VREF VSS                      R3 and R3/2 into C
+iliref_amp     VDD VSS VBP VBN VCN TAIL DP DN VG               no VCP, since the first stage has no PMOS cascodes
+iliref_start   VDD VSS VG A VBP VBN DP DN                      bias for the comparator and the kick, and the
+                                                               folding nodes the kick and its dummy act on
+=============  ==============================================  ===============================================
 
-The trim ladders are their own cell, ``iliref_ladders``, inside ``iliref_core``, and are
-listed as a leaf cell of the whole-macro configuration, which still simulates the core's
-schematic. The core's own configuration reads both files as the core's schematic.
+The trim ladders are their own schematic cell, ``iliref_ladders``, drawn inside the core.
+Both configurations read the two files as the core's schematic, and the ladders are no
+cell of their own in the whole-macro configuration.
 
 Drawn core
 ----------
@@ -137,7 +206,8 @@ driver from ``cells/iliref_ladders.sp``, so a regenerated ladder netlist is draw
 The devices sit in tiers, each with a channel of Metal2 tracks above and below it. Every
 device terminal goes up or down to its channel on a straight Metal3 strap, and nets that
 reach more than one channel, or are ports, meet on Metal3 verticals at the left edge, where
-the ports are labelled. The core is 214 um wide and 250 um tall (53,600 um2).
+the ports are labelled. The core is 204.5 um wide and 255.7 um tall (52,754 um2 in the
+last ``signoff run signoff/iliref_core.toml``).
 
 .. image:: iliref_core_layout.png
 
@@ -177,10 +247,43 @@ all nets. The run takes about 24 s on this machine, the planted fault included, 
 ``make layout`` takes about 3 s. ``make rules`` runs the project's own LU.b and wide-line
 spacing checks on the GDS, and ``make plot`` redraws the picture above.
 
-The planted fault ``ladder_segment_end_open`` inverts the parity that picks the end of a
-segment's last element for its bottom-node strap. Most segments are then left open at
-their bottom node, and LVS reports the unmatched nets. The whole-macro configuration still
-simulates the core's schematic.
+The planted fault ``dtmost_well_tie_open`` leaves out the Metal1 link from each DTMOST
+unit's n-well tie to its gate bar, so every well floats. The script still builds, the
+kit's deck finds nothing, and LVS reports the wells as nets of their own. A first fault
+inverted the parity of each ladder segment's bottom strap. With the ladders regenerated
+for the corrected core the script itself refused it (two straps of different nets within
+0.3 um on Metal3), and a fault that does not build is no catch, so it was replaced.
+
+Extraction in the whole macro
+-----------------------------
+
+Every whole-macro row but mismatch_yield is simulated on the extracted core (capacitance
+only) inside the schematic blocks. ``make extracted`` runs ``signoff extract`` on the core
+and ``iliref/reduce_netlist.py`` on Magic's netlist, and ``signoff/iliref.toml`` names the
+result as the core's extracted netlist. The reduction merges the parallel fingers of each
+device into one multi-finger device (1,150 MOS lines become 32) and moves each coupling
+capacitor under 0.1 fF to ground at both ends (816 of 1,694 capacitors, 49 fF of the
+3,180 fF). Magic's netlist as it stood made the function bench run 140 s at tt against
+11 s, with the same 4,783 Newton iterations: the tiny couplings fill in the circuit matrix.
+Without them and with merged fingers it runs in 11.6 s.
+
+The wire-load estimates of ``iliref_wires`` now cover only the runs between the core and
+the other blocks; the ladder tops LP, L1 and L2 lost theirs.
+
+The thin rows moved little from the schematic to the extracted core (tt, slow and fast
+runs of the same tree, ``signoff sim ... --schematic`` against the whole ``signoff run``):
+
+=====================  ============  ==============
+row, worst corner      schematic     extracted core
+=====================  ============  ==============
+psrr, slow             50.61 dB      50.60 dB
+loop_phase_margin      62.38 deg     62.01 deg
+drift, fast            91.13 ppm/C   91.17 ppm/C
+trim_step, slow        3.8144 mV     3.8145 mV
+=====================  ============  ==============
+
+The review's case of 0.5 pF from VDD to node B does not arise in this floorplan: Magic's
+extraction holds no capacitor between VDD and B.
 
 Design failures
 ---------------
@@ -305,9 +408,11 @@ Sinks and cascodes at the edge of saturation
   62.8 degrees at slow, 53.1 dB and 65.0 degrees at tt.
 
   The former sinks had more systematic offset when hot (0.149 against 0.067 mV at ss hot
-  in ``make blocks``), and the trimmed slow sweep now ends 0.55 mV lower at 105 C. The
-  drift of the nominal circuit (``signoff sim signoff/iliref.toml drift``) is 76.0, 82.5
-  and 105.7 ppm/C at tt, slow and fast, against 77.5, 77.1 and 107.3 before.
+  in ``make blocks``), and the trimmed slow sweep now ends 0.55 mV lower at 105 C. On the
+  core of that time, before the curvature correction, the drift of the nominal circuit
+  (``signoff sim signoff/iliref.toml drift``) went to 76.0, 82.5 and 105.7 ppm/C at tt,
+  slow and fast, against 77.5, 77.1 and 107.3 before. On the corrected core the same
+  rework moved the tt ends by about -0.5 mV, which RP took back (see the drift entry).
 
 Drift at the fast corner
   The drift row is missed at fast. Three recorded attempts:

@@ -3,7 +3,9 @@ Iliref design review
 
 The plan was reviewed before design work by reading and hand calculation; nothing was
 simulated in the review. A second reading of the plan and the specification added the
-cases S1 to S3. Each finding below names the run or test that covers it.
+cases S1 to S3. The first circuit was then reviewed on its netlists and waveforms (V1 to
+V7), and the plan's curvature correction by hand calculation (C1 to C5). Each finding
+below names the run or test that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -58,7 +60,8 @@ cases S1 to S3. Each finding below names the run or test that covers it.
      - serious
      - Switches sized at the crossing (ss, 1.05 V, 105 C, bcs), on-switches of one ladder
        together under 0.2 unit.
-     - switch_ron row at every corner; ``benches/ladder_alone.sp`` at the crossing
+     - switch_ron row at every corner, on the extracted core too; the ladder bench at the
+       crossing in ``make crossings``
    * - R8
      - About 700 whole-circuit runs would be needed by per-code runs and faults.
      - serious
@@ -107,3 +110,90 @@ cases S1 to S3. Each finding below names the run or test that covers it.
        to about 0.6 mV of slope here rather than 2 mV. The fast corner, which misses the
        drift row without mismatch, was not run with it.
      - listed on the pending list
+   * - V1
+     - Drift misses at fast (107.3 ppm/C) with a 4.7 mV DTMOST bow, ends that move with the
+       corner and the code, and trimmed mismatch samples spreading about +-8 ppm/C.
+     - serious
+     - Third-diode curvature correction (two dense fingers on half a source unit, fixed
+       R3 of 120 kOhm), RP step 0.52% for a flat code slope, and the tt ends tilted so fast
+       and slow balance. The nominal drift is 78.4, 88.8 and 91.2 ppm/C at tt, slow and
+       fast on the extracted core. The aim of 85 ppm/C is missed at slow and fast, and
+       trimmed mismatch samples reach past 100 ppm/C at slow (pending list).
+     - drift row at every corner; ``make drift-mismatch`` and ``make drift-codes``
+   * - V2
+     - The folded sinks sit 7 to 21 mV inside VDSAT and the bias's XNCP keeps 16 mV at ss,
+       105 C, 1.05 V.
+     - serious
+     - Sinks moved toward weak inversion on less degeneration, a denser cascode copy, and
+       a clamp diode in the VCP drop. The least margin is 57 mV or more over five cases.
+     - project row sat_margin at every corner; ``make blocks`` at the crossings
+   * - V3
+     - VREF overshoots to about 0.9 V near the end of the ramp at slow.
+     - minor
+     - Not changed in this step; the figure goes into the datasheet, which is not written
+       yet.
+     - pending list (datasheet)
+   * - V4
+     - The whole circuit never ran at the crossings.
+     - serious
+     - ``make crossings`` runs function, codes, startup and loop at ff 105 C 1.05 V, ss with
+       low-resistance rppd and ff with high-resistance rppd, and the ladder and diode
+       benches there and at ss 105 C 1.05 V; ``make blocks`` runs the op-amp and bias. The
+       target moved to 426 mV, the one value inside every range; three sigma of cover is
+       not reached at the passive crossings (pending list).
+     - the crossing table in the design notes; pending list
+   * - V5
+     - A dip could leave the one-shot bias start-up off.
+     - minor
+     - Held: the project row dip_recovery drops VDD to 0.3 V (the level that took longest
+       to return at slow in a sweep of 0, 0.3, 0.5 and 0.7 V) for 20 us; VREF returns in
+       under 5 us at every corner.
+     - project row dip_recovery at every corner
+   * - V6
+     - The psrr bench linearised at a fallback operating point.
+     - minor
+     - The psrr, loop and diode benches take their operating point from a 100 us power-up
+       (the transient op) with no stepping, and the AC benches print its VREF, equal to the
+       function bench's at tt (425.36 mV).
+     - psrr, loop and diode benches
+   * - V7
+     - Every whole-circuit row judged the schematic core.
+     - serious
+     - The core is drawn, clean in DRC and LVS, and every whole-macro row but
+       mismatch_yield runs on its extraction. Magic's netlist holds no VDD to B coupling,
+       and the thin rows moved by under 0.4 degrees and 0.04 ppm/C.
+     - signoff/iliref_core.toml; every row of signoff/iliref.toml
+   * - C1
+     - A third diode as dense as D1 or sparser breaks the D2 floor or the supply budget.
+     - serious
+     - D3 runs 1.7 times denser than D1 on half a source unit. The least D2 unit is
+       0.128 uA at slow and the supply current 21.3 uA at tt. R3 is not trimmed, because
+       its switches would float near the diode voltage; the RP step takes out its code
+       slope instead.
+     - diode_current_min and supply_current rows; ``make drift-codes``
+   * - C2
+     - Any T ln T correction shrinks the trim span at fast.
+     - serious
+     - The span held at slow and fast (cover 10.8 and 14.5 mV at 27 C and 1.2 V, steps up to
+       3.81 mV). At ss with low-resistance rppd and ff with high-resistance rppd the cover
+       is 1.0 and 1.5 mV; a wider 1/R span would break the 4 mV step at ss, so the cure is a
+       ladder linear in the code, not built.
+     - function, cover_mismatch and trim_step rows; pending list for the crossings
+   * - C3
+     - A hot-side correction sized at tt fails at fast.
+     - serious
+     - Not chosen.
+     - the curvature-correction notes
+   * - C4
+     - Retuning the RP step alone leaves the ends above the aim.
+     - minor
+     - The tt ends were tilted to about -0.95 mV by RP, which balances slow (-2.78 mV) and
+       fast (+1.32 mV).
+     - ``make drift-codes``; drift row
+   * - C5
+     - The trim law used one step for all three ladders.
+     - minor
+     - The procedure fits the 1/R law to its two first readings and then reads the
+       neighbours. Its tests now also land on a ladder with R1 and R2 stepping 0.65% and RP
+       0.52% a code, the law of the ladders as built.
+     - ``tests/test_trim.py`` (gain_trim_ladder)

@@ -30,6 +30,14 @@ def inverse_ladder(code, v0_mv=420.0, gain=0.95, slope_factor=1.3):
     return v0_mv / ratio - gain * slope_factor * UT_MV * math.log(ratio)
 
 
+def gain_trim_ladder(code, va_mv=286.0, ptat_mv=143.0, gain=1.065, slope_factor=1.18):
+    # R1 and R2 step by 0.65% a code and RP by 0.52%, as the ladders are built
+    r_ratio = 1 + 0.0065 * (code - 16)
+    p_ratio = 1 + 0.0052 * (code - 16)
+    return (gain * (va_mv / r_ratio + ptat_mv / p_ratio)
+            - gain / r_ratio * slope_factor * UT_MV * math.log(p_ratio))
+
+
 def rising_ladder(code):
     return 380.0 + 2.7 * code
 
@@ -55,7 +63,8 @@ def targets_across(ladder, count=241):
 
 
 # LANDING
-@pytest.mark.parametrize("ladder, law", [(linear_ladder, "linear"), (inverse_ladder, "inverse")])
+@pytest.mark.parametrize("ladder, law", [(linear_ladder, "linear"), (inverse_ladder, "inverse"),
+                                         (gain_trim_ladder, "inverse")])
 def test_lands_on_brute_force_code(ladder, law):
     for target_mv in targets_across(ladder):
         reader = LadderReader(ladder)
