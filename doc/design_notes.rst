@@ -285,6 +285,90 @@ trim_step, slow        3.8144 mV     3.8145 mV
 The review's case of 0.5 pF from VDD to node B does not arise in this floorplan: Magic's
 extraction holds no capacitor between VDD and B.
 
+Supply dip
+----------
+
+The dip bench (``benches/dip.sp``) settles the macro, drops VDD to a low level for 20 us
+with 1 us edges and counts the time from the end of the dip until VREF stays within 1% of
+its value before. It also reports the beta multiplier's return. A sweep of levels
+(``signoff sim signoff/iliref.toml dip --at dip_level=0,0.3,0.5,0.7``, schematic core)
+gave:
+
+=======  ==============================  ==============================  ==============================
+level    tt: VREF, bias (us)             slow: VREF, bias (us)           fast: VREF, bias (us)
+=======  ==============================  ==============================  ==============================
+0 V      3.4                             3.9, 2.5                        3.8, 1.6
+0.3 V    3.0                             4.4, 2.8                        3.1, 1.4
+0.5 V    2.8                             2.8, 0.8                        2.7, 1.2
+0.7 V    1.9                             1.6, 0.1                        2.6, 0.6
+=======  ==============================  ==============================  ==============================
+
+0.3 V took longest at slow, for the bias as well as for VREF, so the project row
+dip_recovery uses it at every corner. No run left the bias or the core stuck.
+
+Operating points of the AC benches
+----------------------------------
+
+The psrr, loop and diode benches take their operating point from a 100 us power-up (the
+transient op, ``optran`` with gmin and source stepping skipped), so they linearise the
+running state and not a state that stepping happens to reach. The AC benches print the
+operating point's VREF as vref_op_mv. In the last whole run it is 425.36, 454.65 and
+388.47 mV at tt, slow and fast, equal to the function and margin benches' transient VREF
+(425.36 mV at tt, code 16).
+
+Crossings
+---------
+
+The crossings of the specification's ranges were run outside CI on the present tree,
+``make crossings`` for the whole macro (extracted core) and ``make blocks`` for the
+op-amp and the bias generator alone. The passive crossings keep the slow and fast
+corners' temperature and supply.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 30
+
+   * - case
+     - whole macro
+     - blocks alone
+   * - ss, -40 C, 1.05 V, wcs
+     - the slow corner of every row
+     - amp 66 mV margin, 106 dB; bias 0.33 uA
+   * - ff, 105 C, 1.05 V, bcs
+     - untrimmed 388.5 mV; codes 355.6 to 440.5 mV, step 3.41 mV; start-up 10.9 us; loop 65.6 deg, 19.2 dB; least D2 unit 0.160 uA; switch ratio 0.018
+     - amp 60 mV margin (the core's pair), 94 dB; bias 0.74 uA
+   * - ss, -40 C, 1.05 V, bcs
+     - untrimmed 463.3 mV; codes 425.0 to 526.5 mV, step 3.95 mV; start-up 12.9 us; loop 56.3 deg, 16.0 dB; switch ratio 0.017
+     - amp 78 mV margin, 104 dB; bias 0.41 uA
+   * - ff, 105 C, 1.32 V, wcs
+     - untrimmed 374.2 mV; codes 345.7 to 427.6 mV, step 3.32 mV; start-up 11.1 us; loop 71.1 deg, 21.9 dB; least D2 unit 0.128 uA; switch ratio 0.012
+     - amp 45 mV margin (the core's pair), 96 dB; bias 0.64 uA
+   * - ss, 105 C, 1.05 V, bcs
+     - switch ratio 0.021 (ladder bench)
+     - amp 83 mV margin at wcs
+   * - ff, -40 C, 1.05 V, bcs
+     - not run as a whole
+     - amp 57 mV margin, 103 dB; bias 0.44 uA
+
+Every block works at every crossing, and the ladder switches stay near a fifth of their
+limit. Two cases miss a project figure:
+
+- At the passive crossings the code range at 27 C and 1.2 V runs from 425.0 mV (ss, bcs,
+  code 31) to 427.6 mV (ff, wcs, code 0) on its short sides. The target moved from 428 to
+  426 mV, the one value inside every range, so the function row holds there with 1.0 and
+  1.5 mV of cover, but the project row cover_mismatch (9 mV) cannot. The 1/R ladder is at
+  its step limit (3.95 mV at ss with bcs), so only a ladder linear in the code widens
+  the range. This is on the pending list.
+- The core's input pair keeps 45 to 48 mV over its saturation voltage at ff and 105 C in
+  the open-loop op-amp bench. The sat_margin row judges the op-amp, bias and mirror
+  devices of the running macro, not the pair, so this is on the pending list too.
+
+Drift records
+-------------
+
+``make drift-codes`` runs drift at fixed codes, ``make drift-mismatch`` the drift bench
+on ten mismatch samples a corner (seeds 1 to 10, trimmed each), both on the present tree.
+
 Design failures
 ---------------
 
@@ -415,7 +499,7 @@ Sinks and cascodes at the edge of saturation
   rework moved the tt ends by about -0.5 mV, which RP took back (see the drift entry).
 
 Drift at the fast corner
-  The drift row is missed at fast. Three recorded attempts:
+  The first circuit missed the drift row at fast. Its three recorded attempts:
 
   1. ``--rp 24750 --rp-unit 0.00525`` with the old op-amp and a 420 mV target: 76.1, 88.3
      and 98.9 ppm/C at tt, slow and fast, but 3 of the 40 slow samples fell beyond code
@@ -423,10 +507,59 @@ Drift at the fast corner
   2. ``--unit 0.0069 --rp-unit 0.005575`` and a 424 mV target: 75.7 ppm/C at tt and
      100.7 at fast; the slow run stopped in ngspice, and the first step at slow grew to
      4.12 mV.
-  3. The present ladders with the op-amp of that time (60 kOhm sinks): 77.5, 77.1 and
-     107.3 ppm/C at tt, slow and fast.
-     At fast the trim lands on code 4 and VREF ends 3.1 mV higher at 105 C than at
-     -40 C, against 0.6 mV at tt, on top of about 4.8 mV of curvature.
+  3. The ladders of that time with the op-amp of that time (60 kOhm sinks): 77.5, 77.1
+     and 107.3 ppm/C at tt, slow and fast. At fast the trim landed on code 4 and VREF
+     ended 3.1 mV higher at 105 C than at -40 C, against 0.6 mV at tt, on top of about
+     4.8 mV of curvature.
 
-  The curvature alone is 75 ppm/C of the 100, so the corners leave about 1.5 mV for the
-  rest. Curvature correction is outside this design.
+  Cause: the DTMOST's bow (75 ppm/C alone) left about 1.5 mV for the corner and code
+  slopes. Fix: the curvature correction above, the RP step retuned and the tt ends tilted.
+  Three recorded attempts on the corrected core, each a ``signoff sim
+  signoff/iliref.toml drift`` at tt, slow and fast:
+
+  1. RP 26.65 kOhm, target 428 mV, the op-amp with 60 kOhm sinks (schematic core):
+     74.5, 82.2 and 91.4 ppm/C, with ends of -0.68, -2.23 and +1.81 mV at the codes the
+     trim chose.
+  2. RP 26.79 kOhm to balance slow and fast (schematic core): 79.5, 87.3 and 85.5 ppm/C.
+     Ten trimmed mismatch samples a corner gave 72.4 to 93.6 (tt), 76.6 to 107.5 (slow)
+     and 77.1 to 97.7 ppm/C (fast), and the ends of the slow samples spread with 1.1 mV of
+     sigma.
+  3. After the saturation rework of the op-amp, which moved the tt ends by about
+     -0.5 mV, RP 26.59 kOhm and the 426 mV target: 78.4, 88.8 and 91.2 ppm/C on the
+     extracted core, the present figures.
+
+  The drift row is met at every corner. The aim of 85 ppm/C is missed at slow and fast,
+  and trimmed mismatch samples still reach past 100 ppm/C (Drift records); both are on
+  the pending list. Drift at code 25 on the schematic of attempt 2 at slow, with mismatch
+  kept in one block at a time (scratch runs, not kept, seeds 1 to 10), put the sigma of the
+  ends at 0.51 mV from the mirror, 0.41 mV from the op-amp, 0.25 mV from the DTMOSTs,
+  0.17 mV from the input pair and 0.14 mV from the rest. Larger source units are the next
+  step.
+
+Supply rejection lost to the curvature network
+  With R3 and R3/2 between A, B and C, the psrr row at slow fell from 49.3 to 45.4 dB,
+  0.4 dB over its limit. Cause: the network shunts A and B, and the loop gain at 10 kHz
+  fell from 31.4 to 27.9 dB (loop bench at slow). Fix: the Miller capacitor went from 5 to
+  3.5 pF, which gives 50.6 dB and 62.0 degrees at slow.
+
+Whole-macro benches on Magic's netlist
+  With Magic's netlist of the core as it stands, the codes bench ran 18 minutes at tt
+  against 45 s on the schematic. Cause: 1,034 single switch fingers and 783 coupling
+  capacitors under 0.1 fF, which fill in the circuit matrix (the same 4,783 Newton
+  iterations took 140 s instead of 11 s in the function bench). Fix: ``make extracted``
+  merges the fingers and grounds the tiny couplings (Extraction in the whole macro).
+
+Diode bench in the zero state
+  On the extracted core at slow, gmin and source stepping failed, the transient op took
+  minutes, and each DC temperature sweep, which starts its own operating point, stopped on
+  'timestep too small' or found the zero state. Fix: the bench reads every temperature
+  from the end of its own 100 us power-up, at seven temperatures and codes 0 and 31.
+  The least D2 unit and the largest D1 current agree with the former DC sweeps on the
+  schematic (0.128 and 1.218 uA).
+
+Crash of the ladder-alone deck
+  ``benches/ladder_alone.sp`` stopped ngspice with a segmentation fault or an invalid
+  pointer after about forty operating points once R3 and R3/2 were in ``iliref_res``,
+  with or without a bleed resistor on C or the plots destroyed in its loop. It was removed.
+  The ladder bench, which measures every switch against its segment inside the core,
+  runs at the switches' worst case (ss, 105 C, 1.05 V, bcs) in ``make crossings``.
