@@ -98,7 +98,18 @@ gate drive at slow and a body effect, where the ground-referenced ladders have 0
 A fixed R3 changes the correction's slope with the code by 0.09 to 0.14 mV of ends per
 code, and the RP step takes that out with the rest of the code slope: with RP stepping
 0.52% a code against 0.65% for R1 and R2, the ends at fixed codes 4 and 26 differ by
-0.3 to 0.5 mV (``make drift-codes``).
+0.32 mV at tt, 0.04 mV at slow and 0.52 mV at fast (``make drift-codes`` on the present
+tree, extracted core):
+
+======  ==================  ==================  ==================
+corner  code 4              code 15             code 26
+======  ==================  ==================  ==================
+tt      76.8 ppm/C, -0.80   78.6 ppm/C, -0.96   80.5 ppm/C, -1.12
+slow    84.9 ppm/C, -2.75   86.6 ppm/C, -2.74   88.7 ppm/C, -2.78
+fast    91.2 ppm/C, +1.32   88.3 ppm/C, +0.98   86.7 ppm/C, +0.81
+======  ==================  ==================  ==================
+
+(box drift and ends in mV, VREF at 105 C less VREF at -40 C)
 
 Trim ladders
 ------------
@@ -366,8 +377,22 @@ limit. Two cases miss a project figure:
 Drift records
 -------------
 
-``make drift-codes`` runs drift at fixed codes, ``make drift-mismatch`` the drift bench
-on ten mismatch samples a corner (seeds 1 to 10, trimmed each), both on the present tree.
+``make drift-codes`` runs drift at fixed codes (table under Curvature correction), and
+``make drift-mismatch`` the drift bench on ten mismatch samples a corner (seeds 1 to 10,
+each trimmed by the production procedure), both on the present tree with the extracted
+core. The last ``make drift-mismatch`` gave, in ppm/C:
+
+======  =====  =============  =====  ===========================================
+corner  none   samples        sigma  samples 1 to 10
+======  =====  =============  =====  ===========================================
+tt      78.4   69.8 to 101.9  10.0   93.5 79.5 80.2 74.9 101.9 80.6 83.9 75.7 70.8 69.8
+slow    88.8   72.8 to 111.5  11.1   101.2 72.8 87.7 87.1 111.5 94.0 97.6 88.1 83.5 79.8
+fast    91.2   80.7 to 110.0  8.7    91.3 110.0 92.4 91.6 98.2 82.2 80.7 87.6 97.9 99.5
+======  =====  =============  =====  ===========================================
+
+Four of the thirty samples pass 100 ppm/C. The ends (VREF at 105 C less VREF at -40 C)
+spread with 1.2 to 1.6 mV of sigma and set the spread, which is wider than the first
+circuit's (its ten samples at tt and slow lay within about 9 ppm/C of the nominal).
 
 Design failures
 ---------------
