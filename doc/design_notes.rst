@@ -217,7 +217,7 @@ driver from ``cells/iliref_ladders.sp``, so a regenerated ladder netlist is draw
 The devices sit in tiers, each with a channel of Metal2 tracks above and below it. Every
 device terminal goes up or down to its channel on a straight Metal3 strap, and nets that
 reach more than one channel, or are ports, meet on Metal3 verticals at the left edge, where
-the ports are labelled. The core is 204.5 um wide and 255.7 um tall (52,754 um2 in the
+the ports are labelled. The core is 210.1 um wide and 251.1 um tall (52,754 um2 in the
 last ``signoff run signoff/iliref_core.toml``).
 
 .. image:: iliref_core_layout.png
@@ -240,20 +240,12 @@ drivers            five inverters under the ladders, between a VSS rail over a s
                    tie and a VDD rail over an n-well tie
 =================  ==========================================================================
 
-The ladder rows are:
-
-==========  =========  ==================================================
-row         elements   segments, left to right
-==========  =========  ==================================================
-1 (top)     80         rp_seg4, r2_seg2, r1_seg1, r2_seg0
-2           73         r1_seg4, r2_seg3, rp_seg1
-3           74         r2_seg4, r1_seg3, rp_seg2
-4 (bottom)  75         rp_seg3, r1_seg2, r2_seg1, rp_seg0, r1_seg0
-==========  =========  ==================================================
+The script prints nothing of the row assignment; with the present ladders (302 elements)
+the four rows hold about 75 elements each.
 
 ``signoff run signoff/iliref_core.toml`` finds no violation in the kit's DRC deck, matches
-358 devices and 17 ports in LVS, and measures the switch_ron row on the extracted core at
-0.0146 at fast (0.0123 at tt), against 0.1. It extracts 3.3 pF of wiring capacitance over
+342 devices and 17 ports in LVS, and measures the switch_ron row on the extracted core at
+0.0146 at fast (0.0123 at tt), against 0.1. It extracts 3.2 pF of wiring capacitance over
 all nets. The run takes about 24 s on this machine, the planted fault included, and
 ``make layout`` takes about 3 s. ``make rules`` runs the project's own LU.b and wide-line
 spacing checks on the GDS, and ``make plot`` redraws the picture above.

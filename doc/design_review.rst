@@ -154,8 +154,9 @@ below names the run or test that covers it.
      - minor
      - The psrr, loop and diode benches take their operating point from a 100 us power-up
        (the transient op) with no stepping, and the AC benches print its VREF, equal to the
-       function bench's at tt (425.36 mV).
-     - psrr, loop and diode benches
+       function bench's at tt (425.36 mV). signoff still notes the transient op for psrr
+       and loop, so a Newton operating point of the running state stays open.
+     - psrr, loop and diode benches; pending list
    * - V7
      - Every whole-circuit row judged the schematic core.
      - serious

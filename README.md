@@ -43,13 +43,15 @@ core by a klayout.db script; the other blocks are hand-written SPICE.
 
 ## Results
 
-Every row of `signoff/iliref.toml` but mismatch_yield is judged with the drawn core's
-extracted netlist (capacitance only) inside the schematic blocks, which carry junction
-areas and estimated wire loads. The extracted columns come from the whole `signoff run
-signoff/iliref.toml` of this tree, 2026-12-25 (its diode bench from `signoff sim
-signoff/iliref.toml diode` after that bench moved to power-up reads); the schematic
-column comes from `signoff sim signoff/iliref.toml ... --schematic --samples 0` of the same
-tree. No figure here comes from the model, which is not built yet. The limits are the
+Every row of `signoff/iliref.toml` is judged with the drawn core's extracted netlist
+(capacitance only) inside the schematic blocks, which carry junction areas and estimated
+wire loads. That includes mismatch_yield, which the specification states on the schematic,
+because signoff cannot keep one row on the schematic; its schematic run stands beside it.
+The extracted columns come from the whole `signoff run signoff/iliref.toml` of this tree in
+its last `.ci/run` on a clean clone, 2026-12-25; the schematic column comes from `signoff
+sim signoff/iliref.toml ... --schematic --samples 0` of the same tree, and for
+mismatch_yield from `signoff sim signoff/iliref.toml trim --corner slow --schematic`. No
+figure here comes from the model, which is not built yet. The limits are the
 specification's; dip_recovery, sat_margin and cover_mismatch are project rows.
 
 | row | limit | extracted, tt | extracted, worst corner | schematic, worst corner |
@@ -61,7 +63,7 @@ specification's; dip_recovery, sat_margin and cover_mismatch are project rows.
 | trim_target | 400 to 500 mV | 426 mV | 426 mV | 426 mV |
 | trim_step, largest step between codes | at most 4 mV | 3.58 mV | 3.81 mV (slow) | 3.81 mV (slow) |
 | switch_ron, switch against its segment | at most 0.1 | 0.0123 | 0.0146 (fast) | 0.0147 (fast) |
-| mismatch_yield, 40 trimmed samples (schematic) | at least 0.975 | (slow only) | 1.0, 40 of 40 (slow) | same run |
+| mismatch_yield, 40 trimmed samples | at least 0.975 | (slow only) | 1.0, 40 of 40 (slow) | 1.0, 40 of 40 (slow) |
 | diode_current_min, a D2 unit | at least 0.1 uA | 0.142 uA | 0.128 uA (slow) | 0.128 uA (slow) |
 | diode_current_max, D1 | at most 2 uA | 1.087 uA | 1.218 uA (fast) | 1.218 uA (fast) |
 | drift, box method, -40 to 105 C | at most 100 ppm/C | 78.4 ppm/C | 91.2 ppm/C (fast) | 91.1 ppm/C (fast) |
@@ -82,15 +84,16 @@ The slow corner is ss, 1.05 V, -40 C with high-resistance rppd; the fast corner 
 1.32 V, 105 C with low-resistance rppd. Rows with a stated condition (27 C and 1.2 V for
 the trim and code rows) are run at that condition on each corner's models.
 
-The drawn core (`signoff run signoff/iliref_core.toml`) is 204.5 x 255.7 um, clean in the
+The drawn core (`signoff run signoff/iliref_core.toml`) is 210.1 x 251.1 um, clean in the
 kit's DRC deck, matched in LVS, and gives switch_ron of 0.0146 at fast on its own
 extraction. Its planted fault, an open n-well tie in every DTMOST unit, is caught by LVS.
 `make rules` measures LU.b and the wide-line spacing rules on its GDS with the project's
 own script, and passes.
 
 What is still open stands in `signoff/pending`, printed by every CI run: the model, its row
-and fault, the datasheet, the drift of trimmed mismatch samples, and the trim cover at the
-passive crossings.
+and fault, the datasheet, the drift of trimmed mismatch samples, the trim cover at the passive
+crossings, the input pair's margin at fast, the AC benches' operating point, and
+mismatch_yield running on the extraction where the specification asks for the schematic.
 
 ## Set-up and use
 
@@ -104,7 +107,8 @@ off; `SIGNOFF OPEN` means that everything still failing is on the pending list.
     make tt      # every bench of the whole macro at tt, one row a line
 
 `bash .ci/run` installs what the tests need and calls `make test`. Its last run on a clean
-clone took CI_SECONDS s on 8 cores (CI_VERDICT).
+clone took 595 s on 8 cores: 132 pytest cases passed, the layout rules passed, `SIGNOFF PASS` for
+the drawn core and `SIGNOFF OPEN` for the whole macro, with the model row on the pending list.
 
 | target | what it does |
 |---|---|
