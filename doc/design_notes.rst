@@ -260,8 +260,11 @@ for the corrected core the script itself refused it (two straps of different net
 Extraction in the whole macro
 -----------------------------
 
-Every whole-macro row but mismatch_yield is simulated on the extracted core (capacitance
-only) inside the schematic blocks. ``make extracted`` runs ``signoff extract`` on the core
+Every whole-macro row is simulated on the extracted core (capacitance only) inside the
+schematic blocks. mismatch_yield is among them, because signoff cannot keep one row on the
+schematic; the specification states it on the schematic, so its schematic run (40 of 40 at
+slow, ``signoff sim signoff/iliref.toml trim --corner slow --schematic``) stands beside it
+and the point is on the pending list. ``make extracted`` runs ``signoff extract`` on the core
 and ``iliref/reduce_netlist.py`` on Magic's netlist, and ``signoff/iliref.toml`` names the
 result as the core's extracted netlist. The reduction merges the parallel fingers of each
 device into one multi-finger device (1,150 MOS lines become 32) and moves each coupling

@@ -160,8 +160,9 @@ below names the run or test that covers it.
    * - V7
      - Every whole-circuit row judged the schematic core.
      - serious
-     - The core is drawn, clean in DRC and LVS, and every whole-macro row but
-       mismatch_yield runs on its extraction. Magic's netlist holds no VDD to B coupling,
+     - The core is drawn, clean in DRC and LVS, and every whole-macro row runs on its
+       extraction, mismatch_yield too (signoff keeps no single row on the schematic; its
+       schematic run stands beside it). Magic's netlist holds no VDD to B coupling,
        and the thin rows moved by under 0.4 degrees and 0.04 ppm/C.
      - signoff/iliref_core.toml; every row of signoff/iliref.toml
    * - C1
