@@ -88,28 +88,29 @@ below names the run or test that covers it.
        beyond code 31. The op-amp was reworked to 3.0 mV of sigma and the target placed
        between the slow and fast ranges, which leaves 12.1 and 13.1 mV of cover at 27 C
        and 1.2 V. The project row cover_mismatch holds the cover to 9 mV, three sigma at
-       the budget's 3 mV, at tt, slow and fast. Still open at the resistor crossings, which
-       are not run.
-     - cover_mismatch and mismatch_yield rows; the crossings are on the pending list
+       the budget's 3 mV, at tt, slow and fast. With the curvature correction the cover is
+       10.8 and 14.5 mV at slow and fast. The crossings were run (see V4): at the passive
+       crossings the cover is 1.0 and 1.5 mV, so this stays open.
+     - cover_mismatch and mismatch_yield rows; ``make crossings``; pending list
    * - S2
      - The whole-circuit rows judge the schematic, so a 0.5 pF coupling from VDD to node B
        in the drawn core (6 mV/V at 10 kHz) or the wire resistance around the RP units
        would pass unseen.
      - serious
-     - Not built yet: once the core is drawn, its extracted netlist goes inside the top
-       for every row but mismatch_yield, and each figure names its source.
-     - listed on the pending list (the core is not drawn)
+     - Built: the drawn core's extracted netlist goes inside the top for every row (see
+       V7), and the README names the source of each figure. Resistance is not extracted
+       (capacitance only), so the wire resistance around the RP units is still unseen.
+     - every row of signoff/iliref.toml
    * - S3
      - The gain trim flattens constant errors only. A PTAT mismatch error keeps part of
        its value as drift, and a mirror error of 6 mV at 27 C falls to 5 mV over the range
        because gm/I of the sources changes, leaving 2 mV of slope.
      - serious
-     - Still open. A first look, ``signoff sim signoff/iliref.toml drift --corner CORNER
-       --samples 10``, trimmed ten mismatch samples and gave 72.9 to 86.1 ppm/C at tt
-       (77.5 without mismatch) and 69.9 to 84.8 ppm/C at slow (77.1), so mismatch adds up
-       to about 0.6 mV of slope here rather than 2 mV. The fast corner, which misses the
-       drift row without mismatch, was not run with it.
-     - listed on the pending list
+     - Still open. On the first circuit ten trimmed samples gave 72.9 to 86.1 ppm/C at tt
+       and 69.9 to 84.8 ppm/C at slow. On the present tree ``make drift-mismatch`` gives
+       69.8 to 101.9, 72.8 to 111.5 and 80.7 to 110.0 ppm/C at tt, slow and fast, with
+       1.2 to 1.6 mV of sigma in the ends; the mirror and the op-amp carry most of it.
+     - ``make drift-mismatch``; pending list
    * - V1
      - Drift misses at fast (107.3 ppm/C) with a 4.7 mV DTMOST bow, ends that move with the
        corner and the code, and trimmed mismatch samples spreading about +-8 ppm/C.
