@@ -46,8 +46,8 @@ diodes removes 0.8 mV of the bow a constant bias would give.
 
 The present core adds the curvature correction below. R1 stays at 181 kOhm, RP is
 26.59 kOhm (R1 / 2RP = 3.40), R3 is 120 kOhm from A to C with 60 kOhm from B to C, and
-ROUT is 192.7 kOhm. At tt and 27 C, ID1 is about 0.79 uA and each source unit carries
-about 2.2 uA.
+ROUT is 192.7 kOhm. At tt and 27 C, ID1 is about 0.79 uA (sizing runs below) and each
+source unit carries VREF / ROUT, 2.2 uA.
 
 Curvature correction
 --------------------
@@ -149,10 +149,11 @@ sits between OUT1 and VG. The devices behind the pair set the offset, so:
 - the loads are long (w=8u, l=10u) and carry only 0.5 uA.
 
 ``make blocks`` runs ``benches/amp.sp`` (open loop on the real bias, the core's pair and the
-mirror gates on VG) at tt, slow and fast and at the crossings ss 105 C 1.05 V and ff -40 C
-1.05 V. The last run gave 95 to 106 dB of gain, 0.46 to 0.73 MHz unity gain and 59 to 72
-degrees of open-loop phase margin, with 9.6 uA of supply current at tt. The core's pair
-keeps 48 mV over its saturation voltage at fast and hot, its least.
+mirror gates on VG) at tt, slow and fast and at five crossings. The last run, with the
+3.5 pF Miller capacitor, gave 94 to 106 dB of gain, 0.60 to 0.95 MHz unity gain and 45 to
+62 degrees of open-loop phase margin, with 9.6 uA of supply current at tt. The core's pair
+keeps 48 mV over its saturation voltage at fast and hot and 45 mV at ff, 105 C, 1.32 V with
+high-resistance rppd, its least.
 
 The Miller capacitor was 6 pF in the first cut of this op-amp, with 80 kOhm under each
 sink, which gave 47.1 dB of supply rejection at slow. At 4 pF, also with 80 kOhm, the
@@ -301,7 +302,7 @@ its value before. It also reports the beta multiplier's return. A sweep of level
 gave:
 
 =======  ==============================  ==============================  ==============================
-level    tt: VREF, bias (us)             slow: VREF, bias (us)           fast: VREF, bias (us)
+level    tt: VREF (us)                   slow: VREF, bias (us)           fast: VREF, bias (us)
 =======  ==============================  ==============================  ==============================
 0 V      3.4                             3.9, 2.5                        3.8, 1.6
 0.3 V    3.0                             4.4, 2.8                        3.1, 1.4
@@ -309,7 +310,8 @@ level    tt: VREF, bias (us)             slow: VREF, bias (us)           fast: V
 0.7 V    1.9                             1.6, 0.1                        2.6, 0.6
 =======  ==============================  ==============================  ==============================
 
-0.3 V took longest at slow, for the bias as well as for VREF, so the project row
+The tt sweep ran before the bench printed the bias's return. 0.3 V took longest at slow,
+for the bias as well as for VREF, so the project row
 dip_recovery uses it at every corner. No run left the bias or the core stuck.
 
 Operating points of the AC benches
