@@ -16,6 +16,14 @@ def box_ppm_per_c(temps_c, vref_mv):
     return 1e6 * (max(vref_mv) - min(vref_mv)) / (reference_mv * span_c)
 
 
+def ends_mv(temps_c, vref_mv):
+    """Output at the hottest temperature less the output at the coldest."""
+    if len(temps_c) != len(vref_mv) or len(temps_c) < 2:
+        raise ValueError("every temperature needs one reading, two at least")
+    temps_c = list(temps_c)
+    return vref_mv[temps_c.index(max(temps_c))] - vref_mv[temps_c.index(min(temps_c))]
+
+
 def main():
     try:
         bench = spice.Bench.from_environment()
@@ -30,7 +38,7 @@ def main():
     print(f"ppm_per_c = {box_ppm_per_c(DRIFT_TEMPS_C, vref_mv):.3f}")
     print(f"vmax_mv = {max(vref_mv):.4f}")
     print(f"vmin_mv = {min(vref_mv):.4f}")
-    print(f"ends_mv = {vref_mv[-1] - vref_mv[0]:.4f}")
+    print(f"ends_mv = {ends_mv(DRIFT_TEMPS_C, vref_mv):.4f}")
     return 0
 
 

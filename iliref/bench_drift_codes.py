@@ -2,7 +2,7 @@ import os
 import sys
 
 from iliref import spice
-from iliref.bench_drift import DRIFT_TEMPS_C, REFERENCE_TEMP_C, box_ppm_per_c
+from iliref.bench_drift import DRIFT_TEMPS_C, REFERENCE_TEMP_C, box_ppm_per_c, ends_mv
 
 CODES = (4, 15, 26)
 
@@ -13,9 +13,15 @@ def codes_from_environment(environ=None):
     if not text:
         return CODES
     try:
-        return tuple(int(part) for part in text.split(","))
+        codes = tuple(int(part) for part in text.split(","))
     except ValueError:
         raise spice.BenchError(f"DRIFT_CODES is not a list of codes: {text!r}") from None
+    for code in codes:
+        try:
+            spice.trim_levels(code, 1.0)
+        except ValueError as error:
+            raise spice.BenchError(f"DRIFT_CODES: {error}") from None
+    return codes
 
 
 def main():
@@ -32,7 +38,7 @@ def main():
     for index, code in enumerate(codes):
         curve = vref_mv[index * count:(index + 1) * count]
         print(f"ppm_per_c_{code} = {box_ppm_per_c(DRIFT_TEMPS_C, curve):.3f}")
-        print(f"ends_mv_{code} = {curve[-1] - curve[0]:.4f}")
+        print(f"ends_mv_{code} = {ends_mv(DRIFT_TEMPS_C, curve):.4f}")
         print(f"box_mv_{code} = {max(curve) - min(curve):.4f}")
         print(f"vref_mv_{code} = {curve[DRIFT_TEMPS_C.index(REFERENCE_TEMP_C)]:.4f}")
     return 0

@@ -47,7 +47,6 @@ def merge(text):
     """Text of the netlist with each group of parallel fingers written as one device."""
     out = []
     groups = {}
-    order = []
     for number, line in enumerate(text.splitlines(), 1):
         fields = line.split()
         if len(fields) >= 6 and fields[0][:1].upper() == "X" and fields[5].lower() in MOS_MODELS:
@@ -66,7 +65,6 @@ def merge(text):
                          "extra": {k: v for k, v in params.items() if k not in AREAS + ("w", "l", "ng")}}
                 group.update({k: 0.0 for k in AREAS})
                 groups[key] = group
-                order.append(key)
                 out.append(key)
             group["w"] += spice_number(params["w"])
             group["ng"] += int(spice_number(params.get("ng", "1")))
@@ -86,7 +84,7 @@ def merge(text):
                 f"pd={g['pd']:.6g} ps={g['ps']:.6g}{extra}")
         else:
             lines.append(item)
-    return "\n".join(lines) + "\n", len(order)
+    return "\n".join(lines) + "\n", len(groups)
 
 
 def ground_small_couplings(text, ground=GROUND, below=SMALL_COUPLING_F):

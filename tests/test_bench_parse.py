@@ -4,7 +4,8 @@ from pathlib import Path
 import pytest
 
 from iliref import spice
-from iliref.bench_drift import box_ppm_per_c
+from iliref.bench_drift import box_ppm_per_c, ends_mv
+from iliref.bench_drift_codes import CODES, codes_from_environment
 
 CASES = Path(__file__).parent / "cases"
 
@@ -138,6 +139,26 @@ def test_box_method_span():
 def test_box_method_needs_room_temperature():
     with pytest.raises(ValueError):
         box_ppm_per_c((-40, 105), [419.0, 421.0])
+
+
+def test_ends_hot_less_cold_in_either_order():
+    assert ends_mv((-40, 27, 105), [419.0, 420.0, 421.5]) == pytest.approx(2.5)
+    assert ends_mv((105, 27, -40), [419.0, 420.0, 421.5]) == pytest.approx(-2.5)
+    with pytest.raises(ValueError):
+        ends_mv((-40, 105), [419.0])
+
+
+# DRIFT AT FIXED CODES
+def test_drift_codes_from_environment():
+    assert codes_from_environment({}) == CODES
+    assert codes_from_environment({"DRIFT_CODES": "25"}) == (25,)
+    assert codes_from_environment({"DRIFT_CODES": "0,31"}) == (0, 31)
+
+
+@pytest.mark.parametrize("text", ["4;15", "four", "32", "-1", "4,"])
+def test_drift_codes_garbled(text):
+    with pytest.raises(spice.BenchError):
+        codes_from_environment({"DRIFT_CODES": text})
 
 
 # RETRY ON A SIMULATOR STOP
