@@ -107,7 +107,7 @@ off; `SIGNOFF OPEN` means that everything still failing is on the pending list.
     make tt      # every bench of the whole macro at tt, one row a line
 
 `bash .ci/run` installs what the tests need and calls `make test`. Its last run on a clean
-clone took 498 s on 8 cores: 132 pytest cases passed, the layout rules passed, `SIGNOFF PASS` for
+clone took 480 s on 8 cores: 139 pytest cases passed, the layout rules passed, `SIGNOFF PASS` for
 the drawn core and `SIGNOFF OPEN` for the whole macro, with the model row on the pending list.
 
 | target | what it does |
