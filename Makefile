@@ -8,12 +8,18 @@ KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export PDK = ihp-sg13g2
 
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES = function codes trim drift diode line psrr startup loop ladder margin
+BENCHES = function codes trim drift model diode line psrr startup loop ladder margin
 
-.PHONY: all test pytest signoff dtmost dtmost-geometry drift-codes drift-mismatch crossings blocks tt layout extracted rules plot clean
+.PHONY: all model test pytest signoff dtmost dtmost-geometry drift-codes drift-mismatch crossings blocks tt layout extracted rules plot clean
 
-all:
-	@echo "nothing to compile: the cells are hand-written SPICE"
+all: model
+
+# VERILOG-A MODEL
+model: build/model/iliref.osdi
+
+build/model/iliref.osdi: model/iliref.va
+	mkdir -p build/model
+	openvaf model/iliref.va -o $@
 
 # SIGN-OFF AND TESTS
 test: all pytest rules signoff
@@ -21,7 +27,7 @@ test: all pytest rules signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout extracted
+signoff: model layout extracted
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \

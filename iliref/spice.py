@@ -19,6 +19,7 @@ TOP_CELL_FILE = Path("cells") / "iliref.sp"
 
 _TOP_CELL = re.compile(r"^\s*\.subckt\s+iliref\s", re.IGNORECASE | re.MULTILINE)
 _VALUE = re.compile(r"^\s*(read|settle)_(\d+)\s*=\s*(\S+)")
+_PROBE = re.compile(r"^\s*probe_(\w+?)_(\d+)\s*=\s*(\S+)")
 _DONE = re.compile(r"^\s*reads_done\s*=\s*(\S+)")
 _STALL = re.compile(r"timestep too small", re.IGNORECASE)
 _TROUBLE = re.compile(r"error|timestep too small|aborted|failed|fatal|singular", re.IGNORECASE)
@@ -109,8 +110,13 @@ def _ramp(level):
     return f"[ 0 0 {SUPPLY_RAMP} {level:.6g} ]"
 
 
-def read_deck(reads, includes, title, step=READ_STEP):
-    """Deck reading VREF at the end of a power-up transient for each read."""
+def _probe_name(net):
+    return net.lower().replace(".", "_")
+
+
+def read_deck(reads, includes, title, step=READ_STEP, probes=()):
+    """Deck reading VREF, and any probed nets (vdd, xdut.a), at the end of a power-up
+    transient for each read."""
     if not reads:
         raise ValueError("a deck needs at least one read")
     lines = [f"* {title}"]
@@ -132,7 +138,7 @@ def read_deck(reads, includes, title, step=READ_STEP):
     lines += [
         "CLOAD VREF VSS 1p",
         "Xdut VDD VSS VREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 iliref",
-        ".save v(vref)",
+        ".save v(vref)" + "".join(f" v({net})" for net in probes),
         "",
         ".control",
         "set num_threads=1",
@@ -153,6 +159,9 @@ def read_deck(reads, includes, title, step=READ_STEP):
             f"tran {step} {READ_STOP}",
             f"meas tran settle_{index} find v(vref) at={SETTLE_CHECK}",
             f"meas tran read_{index} find v(vref) at={READ_STOP}",
+        ]
+        lines += [
+            f"meas tran probe_{_probe_name(net)}_{index} find v({net}) at={READ_STOP}" for net in probes
         ]
     lines += ["", f'echo "reads_done = {len(reads)}"', ".endc", ".end", ""]
     return "\n".join(lines)
@@ -242,19 +251,45 @@ def parse_reads(log_text, count):
     return readings
 
 
-def measure(bench, reads, name, root=None, runner=None):
-    """VREF in mV for each read, from one ngspice run."""
+def parse_probes(log_text, count, probes):
+    """Volts of each probed net for each read, as {net: [values]}."""
+    by_name = {_probe_name(net): net for net in probes}
+    values = {}
+    for line in log_text.splitlines():
+        match = _PROBE.match(line)
+        if not match:
+            continue
+        name, index = match.group(1).lower(), int(match.group(2))
+        if name not in by_name or index >= count:
+            raise LogError(f"unexpected probe_{name}_{index} in the log")
+        if (name, index) in values:
+            raise LogError(f"probe_{name}_{index} printed twice")
+        values[(name, index)] = _number(match.group(3), f"probe_{name}_{index}")
+    missing = [f"probe_{name}_{index}" for name in by_name for index in range(count) if (name, index) not in values]
+    if missing:
+        raise LogError("not in the log: " + ", ".join(missing[:4]))
+    return {net: [values[(name, index)] for index in range(count)] for name, net in by_name.items()}
+
+
+def measure(bench, reads, name, root=None, runner=None, probes=()):
+    """VREF in mV for each read, from one ngspice run, and with probes also the probed
+    nets in volts."""
     runner = run_ngspice if runner is None else runner
+    probes = tuple(net.lower() for net in probes)
     includes = bench.includes(root)
     title = f"iliref {name} reads"
-    log_text = runner(read_deck(reads, includes, title), bench.work_dir, name)
+    log_text = runner(read_deck(reads, includes, title, probes=probes), bench.work_dir, name)
 
     # ngspice can stop with 'timestep too small' on the edge of the start-up kick at -40 C.
     # Such a batch is run once more on a finer step, with the same circuit and so the same
     # mismatch draw; a second stop is an error.
     if _STALL.search(log_text):
-        log_text = runner(read_deck(reads, includes, title, step=RETRY_STEP), bench.work_dir, f"{name}_retry")
-    return [1000 * value for value in parse_reads(log_text, len(reads))]
+        deck = read_deck(reads, includes, title, step=RETRY_STEP, probes=probes)
+        log_text = runner(deck, bench.work_dir, f"{name}_retry")
+    vref_mv = [1000 * value for value in parse_reads(log_text, len(reads))]
+    if not probes:
+        return vref_mv
+    return vref_mv, parse_probes(log_text, len(reads), probes)
 
 
 class Reader:
