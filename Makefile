@@ -10,7 +10,7 @@ export PDK = ihp-sg13g2
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES = function codes trim drift model diode line psrr startup loop ladder margin
 
-.PHONY: all model test pytest signoff dtmost dtmost-geometry drift-codes drift-mismatch crossings blocks tt layout extracted rules plot clean
+.PHONY: all model model-fit model-grid model-mismatch test pytest signoff dtmost dtmost-geometry drift-codes drift-mismatch crossings blocks tt layout extracted rules plot clean
 
 all: model
 
@@ -85,6 +85,25 @@ drift-mismatch:
 crossings:
 	signoff sim runs/crossings.toml function codes startup loop --corner ff_hot_low,ss_bcs,ff_wcs -j 4 --out build/records/crossings
 	signoff sim runs/crossings.toml ladder diode --corner ss_hot_bcs,ff_hot_low,ss_bcs,ff_wcs -j 4 --out build/records/crossings_ladder
+
+# RECORDS ON THE MODEL
+# The model fitted at the three corners, then VREF over every code, supply and temperature;
+# and 300 model samples a corner drawn with the spread of fits at ten mismatch samples at
+# tt, each trimmed by the production procedure and run over temperature.
+MODEL_CARDS = --card tt=build/records/model_fit/spec/model_fit/tt \
+              --card slow=build/records/model_fit/spec/model_fit/slow \
+              --card fast=build/records/model_fit/spec/model_fit/fast
+
+model-fit: model
+	signoff sim runs/records.toml model_fit --corner tt,slow,fast -j 3 --out build/records/model_fit
+
+model-grid: model-fit
+	$(PYTHON) -m iliref.model_records grid $(MODEL_CARDS) --out build/records/model_grid
+
+model-mismatch: model-fit
+	signoff sim runs/records.toml model_fit --corner tt --samples 10 -j 4 --out build/records/model_fit_samples
+	$(PYTHON) -m iliref.model_records mismatch $(MODEL_CARDS) --samples build/records/model_fit_samples/spec/model_fit \
+	  --count 300 --workers 4 --out build/records/model_mismatch
 
 # DTMOST SIZES AT TT
 dtmost-geometry:

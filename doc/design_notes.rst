@@ -391,6 +391,66 @@ Four of the thirty samples pass 100 ppm/C. The ends (VREF at 105 C less VREF at 
 spread with 1.2 to 1.6 mV of sigma and set the spread, which is wider than the first
 circuit's (its ten samples at tt and slow lay within about 9 ppm/C of the nominal).
 
+Verilog-A model
+---------------
+
+``model/iliref.va`` is a static model of the whole macro with the macro's pins. It solves
+the core as the architecture writes it: D1 at A, eight D2 units in series with RP at B,
+two D3 fingers at C fed by half a source unit and by R3 from A and R3/2 from B, the op-amp
+holding VA - VB at its input error, and one source unit into ROUT. Each DTMOST follows
+
+  V(I, T) = a + b T + c T ln(T/T0) + UT (n(T) x + k(T) x^2),  x = ln(I / Iref(T)),
+
+with Iref proportional to T. The x^2 term carries the move towards moderate inversion
+(k is 0.12 for D1, 0.04 for a D2 unit and 0.16 for a D3 finger at tt), and the law runs
+on in a straight line beyond e^2 either side of Iref so that it keeps rising. Resistors
+have a quadratic temperature law, and each ladder is its base plus a unit per code. The
+model finds the operating point by nested bisection with fixed counts (60 steps each) on
+the D1 current between 20 nA and 20 uA, which keeps the zero state out of reach and needs
+no event or timer that OpenVAF lacks. A residual that never changes sign leaves the
+output at zero. ``make model`` compiles it with OpenVAF; the .osdi stays in build/.
+``iliref/model.py`` holds the same solution in Python for the records and tests, and a
+test holds the compiled model to it within 0.1 uV.
+
+The model bench (``iliref/bench_model.py``) fits the card at its corner from four block
+runs on the same netlists as the other benches (the extracted core in signoff):
+
+==========  ===============================================  ==================================
+run         circuit                                          fitted
+==========  ===============================================  ==================================
+DTMOSTs     the core alone, A, B and C swept together in     level, slope, T ln T term, n and
+            voltage, read at 2, 1 and 0.5 times a PTAT       k of D1, a D2 unit and a D3
+            current, 17 temperatures                         finger
+resistors   iliref_res alone, and the core with L1, L2 and   each fixed part, each ladder's
+            LP driven at codes 0, 1, 2, 4, 8, 16 and 31,     base and unit, their temperature
+            five temperatures                                laws
+core        the macro at code 16 after a power-up, five      op-amp input error VA - VB
+            temperatures, and 1.05, 1.2 and 1.32 V at 27 C   against temperature; line
+source      mirror and bias with VDD, VG and every output    ratios of the B, C and VREF
+units       held at the core run's voltages                  units to the A unit
+==========  ===============================================  ==================================
+
+It then trims the transistors (production procedure at 27 C and 1.2 V), runs them over
+the drift bench's 17 temperatures at the corner supply, trims the model the same way,
+runs the model at the transistors' code, and prints the largest difference. The last run
+(``signoff sim signoff/iliref.toml model --corner tt,slow,fast``, extracted core):
+
+======  ============  ===========  ==========  ===============
+corner  temp_error    code,        code,       largest fit
+        (mV)          transistors  model       error (mV)
+======  ============  ===========  ==========  ===============
+tt      0.074         16           16          0.059 (D3)
+slow    0.285         27           27          0.091 (D2)
+fast    0.817         4            5           0.112 (D2)
+======  ============  ===========  ==========  ===============
+
+At fast the model reads 0.46 mV high at code 4 and 0.13 mV high at code 24 (27 C,
+1.2 V), which moves its trim one code up. Node LP sits 21 uV above its fixed-part
+current times the measured ladder there, while at code 16 the two agree. We take it to
+be the gate tunnelling current of the on bit-4 switch at the top of RP, which the ladders'
+netlist notes and the model has no term for; no run has separated it yet. The model also leaves out noise, every dynamic
+behaviour (start-up, supply rejection) and mismatch, which the records below draw.
+
 Design failures
 ---------------
 
@@ -585,3 +645,25 @@ Crash of the ladder-alone deck
   with or without a bleed resistor on C or the plots destroyed in its loop. It was removed.
   The ladder bench, which measures every switch against its segment inside the core,
   runs at the switches' worst case (ss, 105 C, 1.05 V, bcs) in ``make crossings``.
+
+One slope factor for every DTMOST in the model
+  The first model fitted one law to a lone sg13_lv_pmos of D1's size and one of a D3
+  finger's, each at two PTAT currents, and used D1's law for D2 as well. Against the
+  transistors at tt it was 1.05 mV off at 105 C. Reading D1, D2 and D3 in the core itself,
+  still at two currents each, brought tt to 0.16 mV but left fast 2.2 mV off (scratch fits
+  on the drift bench's headers of the same tree, not kept). Cause: a single slope factor
+  taken between two currents misses the move towards moderate inversion, and at fast D1
+  runs above its upper reading point. Fix: three currents (2, 1 and 0.5 times the working
+  one) and the curvature term k. The worst errors went to 0.074, 0.285 and 0.817 mV.
+
+Source unit ratios on an ideal supply
+  The first source-unit block fed the mirror from the corner supply itself. Its units
+  then gave 0.23% more current than in the macro at every temperature, because the macro's
+  pin sits 0.2 mV lower behind its 10 Ohm source and the units run at a gm/I near 10 /V.
+  Fix: the block is fed at the pin voltage that the core run reads.
+
+Forced-current DTMOST operating points
+  The first DTMOST run forced each unit's current with a current source and took an
+  operating point at each temperature. At tt one of 68 points came out at -4.4e12 V with no
+  error in the log. Fix: the units are swept in voltage and the voltage at each current is
+  found on the sweep, and a missing crossing fails the run.
