@@ -39,6 +39,7 @@ if $k2_op > 10m
   echo "db_10k = $&at_10k"
   echo "db_1k = $&at_1k"
   echo "db_1meg = $&at_1meg"
+  wrdata psrr.dat rejection
 else
   echo "no D2 current: K2 at $k2_op V"
 end

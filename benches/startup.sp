@@ -50,5 +50,18 @@ if bend > 10m
   let bias_settle_us = 1e6 * vecmax(time * boutside)
 end
 echo "bias_settle_us = $&bias_settle_us"
+
+* OVERSHOOT
+* Peak of the output over its end value, and when the peak is reached
+let vpeak = vecmax(v(vref))
+let overshoot_mv = 1000 * (vpeak - vend)
+let peak_us = 1e6 * vecmax(time * (v(vref) ge vpeak))
+echo "overshoot_mv = $&overshoot_mv"
+echo "peak_us = $&peak_us"
+
+* WAVEFORMS
+set wr_singlescale
+set wr_vecnames
+wrdata startup.dat v(vref) v(vdd)
 .endc
 .end

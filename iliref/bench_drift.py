@@ -6,6 +6,7 @@ from iliref.trim import TargetFileError, TrimError, read_target_mv
 
 DRIFT_TEMPS_C = (-40, -30, -20, -10, 0, 10, 20, 27, 30, 40, 50, 60, 70, 80, 90, 100, 105)
 REFERENCE_TEMP_C = 27
+CURVE_FILE = "drift.csv"  # trimmed output against temperature, for the datasheet plots
 
 
 def box_ppm_per_c(temps_c, vref_mv):
@@ -24,13 +25,20 @@ def ends_mv(temps_c, vref_mv):
     return vref_mv[temps_c.index(max(temps_c))] - vref_mv[temps_c.index(min(temps_c))]
 
 
+def write_curve(path, temps_c, vref_mv):
+    lines = ["temp_c,vref_mv"]
+    lines += [f"{temp_c:g},{value:.4f}" for temp_c, value in zip(temps_c, vref_mv, strict=True)]
+    path.write_text("\n".join(lines) + "\n")
+
+
 def main():
     try:
         bench = spice.Bench.from_environment()
         result = production_trim(bench, read_target_mv())
         reads = [spice.Read(result.code, temp_c, bench.vdd) for temp_c in DRIFT_TEMPS_C]
         vref_mv = spice.measure(bench, reads, "drift")
-    except (TrimError, TargetFileError, spice.BenchError) as error:
+        write_curve(bench.work_dir / CURVE_FILE, DRIFT_TEMPS_C, vref_mv)
+    except (TrimError, TargetFileError, spice.BenchError, OSError) as error:
         print(f"bench_drift: {error}", file=sys.stderr)
         return 1
 
