@@ -129,3 +129,8 @@ def test_printed_figure_must_agree():
     with pytest.raises(plots.DataError):
         plots.agree(2 * 0.3018, 0.3018, "noise_high_uv", "case", plots.NOISE_TOLERANCE)
     plots.agree(0.3019, 0.3018, "noise_high_uv", "case", plots.NOISE_TOLERANCE)
+
+
+def test_log_with_ngspice_error_fails():
+    with pytest.raises(plots.DataError):
+        plots.read_figures(CASES / "noise_error.log")

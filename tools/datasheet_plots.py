@@ -25,6 +25,7 @@ NOISE_TOLERANCE = 0.01
 
 _FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 _CODE = re.compile(r"^code (\d+): (\S+) mV$")
+_TROUBLE = re.compile(r"error|failed|timestep too small|aborted|singular", re.IGNORECASE)
 _TEMP = re.compile(r"^\.temp\s+(\S+)\s*$", re.MULTILINE | re.IGNORECASE)
 _VDD = re.compile(r"^\.param\s+vdd\s*=\s*(\S+)\s*$", re.MULTILINE | re.IGNORECASE)
 
@@ -63,8 +64,13 @@ def run_folder(runs, bench, corner):
 
 
 def read_figures(path):
+    """Figures printed as "name = number" by a run whose log shows no trouble."""
+    lines = _text(path).splitlines()
+    for number, line in enumerate(lines, start=1):
+        if _TROUBLE.search(line):
+            raise DataError(f"{path}:{number}: the run reported: {line.strip()}")
     figures = {}
-    for number, line in enumerate(_text(path).splitlines(), start=1):
+    for number, line in enumerate(lines, start=1):
         match = _FIGURE.match(line.strip())
         if not match:
             continue
