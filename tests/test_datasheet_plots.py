@@ -45,7 +45,8 @@ def test_integrated_noise_of_flicker_curve():
 
 def test_noise_spot_between_points():
     curve = noise_curve()
-    spot = math.exp(plots.log_interpolate(curve[:, 0], [math.log(value) for value in curve[:, 1]], 1e3, "case"))
+    log_density = [math.log(value) for value in curve[:, 1]]
+    spot = math.exp(plots.log_interpolate(curve[:, 0], log_density, 1e3, "case"))
     assert spot == pytest.approx(1e-6 / math.sqrt(1e3), rel=1e-6)
 
 

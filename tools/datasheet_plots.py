@@ -18,10 +18,9 @@ SETTLE_BAND = 0.01
 PNG_SIZE_IN = (6, 4)
 PNG_DPI = 100
 
-# Agreement asked of a figure computed here with the one its bench printed. The printed
-# figures carry six digits; ngspice integrates noise as a power law between points.
+# Agreement asked of a figure computed here with the one its bench printed in six digits
 RELATIVE_TOLERANCE = 2e-3
-NOISE_TOLERANCE = 0.01
+NOISE_TOLERANCE = 0.01  # against ngspice's own integral over the same points
 
 _FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 _CODE = re.compile(r"^code (\d+): (\S+) mV$")
@@ -57,7 +56,11 @@ def run_folder(runs, bench, corner):
     bench_dir = Path(runs) / "spec" / bench
     if not bench_dir.is_dir():
         raise DataError(f"no run folder {bench_dir}")
-    found = [path for path in bench_dir.iterdir() if path.is_dir() and (path.name == corner or path.name.startswith(corner + "_"))]
+    found = [
+        path
+        for path in bench_dir.iterdir()
+        if path.is_dir() and (path.name == corner or path.name.startswith(corner + "_"))
+    ]
     if len(found) != 1:
         raise DataError(f"{bench_dir}: {len(found)} folders for corner {corner}, one expected")
     return found[0]
@@ -195,7 +198,7 @@ def band_rms(frequency, density, low, high, where):
 def noise_curve(low, high, where):
     """One curve from the two bands' spectra, which share their 10 Hz point."""
     if not math.isclose(low[-1, 0], high[0, 0], rel_tol=1e-9):
-        raise DataError(f"{where}: the low band ends at {low[-1, 0]:g} Hz, the high band starts at {high[0, 0]:g} Hz")
+        raise DataError(f"{where}: the bands meet at {low[-1, 0]:g} Hz and {high[0, 0]:g} Hz")
     if not math.isclose(low[-1, 1], high[0, 1], rel_tol=1e-3):
         raise DataError(f"{where}: the two bands differ at {high[0, 0]:g} Hz")
     return np.vstack([low[:-1], high])
@@ -255,7 +258,7 @@ def corner_data(runs, corner):
     agree(codes["span_mv"], figure(printed, "span_mv", log), "span_mv", log)
     agree(codes["step_max_mv"], figure(printed, "step_max_mv", log), "step_max_mv", log)
     codes["target_mv"] = figure(printed, "target_mv", log)
-    data["codes"] = {"folder": folder, "readings": readings, "figures": codes, "conditions": read_conditions(folder)}
+    data["codes"] = {"readings": readings, "figures": codes, "conditions": read_conditions(folder)}
 
     folder = run_folder(runs, "drift", corner)
     log = folder / "command.log"
@@ -266,13 +269,13 @@ def corner_data(runs, corner):
     agree(drift["vmax_mv"], figure(printed, "vmax_mv", log), "vmax_mv", log)
     drift["code"] = figure(printed, "code", log)
     drift["ppm_per_c"] = figure(printed, "ppm_per_c", log)
-    data["drift"] = {"folder": folder, "curve": curve, "figures": drift, "conditions": read_conditions(folder)}
+    data["drift"] = {"curve": curve, "figures": drift, "conditions": read_conditions(folder)}
 
     folder = run_folder(runs, "psrr", corner)
     log = folder / "run.log"
     curve = read_columns(folder / "psrr.dat", 2)
     printed = read_figures(log)
-    psrr = {f"db_{hz:g}": log_interpolate(curve[:, 0], curve[:, 1], hz, folder / "psrr.dat") for hz in PSRR_POINTS_HZ}
+    psrr = {f"db_{hz:g}": log_interpolate(curve[:, 0], curve[:, 1], hz, folder) for hz in PSRR_POINTS_HZ}
     agree(psrr["db_10000"], figure(printed, "db_10k", log), "db_10k", log)
     agree(psrr["db_1e+06"], figure(printed, "db_1meg", log), "db_1meg", log)
     data["psrr"] = {"folder": folder, "curve": curve, "figures": psrr, "conditions": read_conditions(folder)}
@@ -285,7 +288,7 @@ def corner_data(runs, corner):
     agree(startup["overshoot_mv"], figure(printed, "overshoot_mv", log), "overshoot_mv", log)
     agree(startup["peak_us"], figure(printed, "peak_us", log), "peak_us", log, floor=0.01)
     startup["settle_us_printed"] = figure(printed, "settle_us", log)
-    data["startup"] = {"folder": folder, "curve": curve, "figures": startup, "conditions": read_conditions(folder)}
+    data["startup"] = {"curve": curve, "figures": startup, "conditions": read_conditions(folder)}
 
     folder = run_folder(runs, "noise", corner)
     log = folder / "run.log"
@@ -294,24 +297,25 @@ def corner_data(runs, corner):
     curve = noise_curve(low, high, folder)
     printed = read_figures(log)
     noise = {}
+    frequency, density = curve[:, 0], curve[:, 1]
     for hz in NOISE_SPOTS_HZ:
-        noise[f"spot_{hz:g}_nv"] = 1e9 * math.exp(log_interpolate(curve[:, 0], np.log(curve[:, 1]), hz, folder))
+        noise[f"spot_{hz:g}_nv"] = 1e9 * math.exp(log_interpolate(frequency, np.log(density), hz, folder))
     for low_hz, high_hz in NOISE_BANDS_HZ:
-        noise[f"rms_{low_hz:g}_{high_hz:g}_uv"] = 1e6 * band_rms(curve[:, 0], curve[:, 1], low_hz, high_hz, folder)
+        noise[f"rms_{low_hz:g}_{high_hz:g}_uv"] = 1e6 * band_rms(frequency, density, low_hz, high_hz, folder)
     agree(noise["spot_10_nv"], figure(printed, "noise_10_nv", log), "noise_10_nv", log)
     agree(noise["spot_1000_nv"], figure(printed, "noise_1k_nv", log), "noise_1k_nv", log)
-    agree(noise["rms_0.1_10_uv"], figure(printed, "noise_low_uv", log), "noise_low_uv", log, NOISE_TOLERANCE)
-    agree(noise["rms_10_100000_uv"], figure(printed, "noise_high_uv", log), "noise_high_uv", log, NOISE_TOLERANCE)
+    for name, printed_name in (("rms_0.1_10_uv", "noise_low_uv"), ("rms_10_100000_uv", "noise_high_uv")):
+        agree(noise[name], figure(printed, printed_name, log), printed_name, log, NOISE_TOLERANCE)
     noise["rppd_noise_ratio"] = figure(printed, "rppd_noise_ratio", log)
     noise["rppd_lone_ohm"] = figure(printed, "rppd_lone_ohm", log)
     noise["vref_op_mv"] = figure(printed, "vref_op_mv", log)
-    data["noise"] = {"folder": folder, "curve": curve, "figures": noise, "conditions": read_conditions(folder)}
+    data["noise"] = {"curve": curve, "figures": noise, "conditions": read_conditions(folder)}
     return data
 
 
 # SUMMARY
 def _row(label, value, unit, digits=2):
-    return f"  {label:<30}{value:10.{digits}f} {unit}"
+    return f"  {label:<30}{value:10.{digits}f} {unit}".rstrip()
 
 
 def summary(runs, corners):
@@ -327,7 +331,8 @@ def summary(runs, corners):
             _row("density at 1 kHz", noise["spot_1000_nv"], "nV/sqrt(Hz)", 1),
             _row("rms, 0.1 Hz to 10 Hz", noise["rms_0.1_10_uv"], "uV"),
             _row("rms, 10 Hz to 100 kHz", noise["rms_10_100000_uv"], "uV"),
-            _row("lone rppd noise over 4kTR", noise["rppd_noise_ratio"], f"({noise['rppd_lone_ohm']:.1f} Ohm element)", 4),
+            _row("lone rppd noise over 4kTR", noise["rppd_noise_ratio"], "", 4),
+            _row("lone rppd element", noise["rppd_lone_ohm"], "Ohm", 1),
             "",
         ]
 
@@ -364,7 +369,7 @@ def summary(runs, corners):
         drift = data["drift"]["figures"]
         drift_vdd, _ = data["drift"]["conditions"]
         lines += [
-            f"Output against temperature after the production trim (code {drift['code']:g}), at {drift_vdd:g} V",
+            f"Output against temperature at {drift_vdd:g} V after the production trim (code {drift['code']:g})",
             _row(f"at {drift['cold_c']:g} C", drift["cold_mv"], "mV"),
             _row(f"at {drift['hot_c']:g} C", drift["hot_mv"], "mV"),
             _row("hot less cold", drift["ends_mv"], "mV"),
@@ -428,12 +433,14 @@ def plot_all(runs, corners, doc_dir):
         curve = data["drift"]["curve"]
         code = data["drift"]["figures"]["code"]
         vdd, _ = data["drift"]["conditions"]
-        axes.plot(curve[:, 0], curve[:, 1], "o-", markersize=3, color=COLOURS[corner], label=f"{corner}, {vdd:g} V, code {code:g}")
+        label = f"{corner}, {vdd:g} V, code {code:g}"
+        axes.plot(curve[:, 0], curve[:, 1], "o-", markersize=3, color=COLOURS[corner], label=label)
     finish(fig, axes, "datasheet_drift.png", "VREF against temperature after trim")
 
     fig, axes = new("VREF against trim code", "code", "VREF (mV)")
     for corner, data in corners.items():
-        axes.plot(range(CODES), data["codes"]["readings"], "o-", markersize=3, color=COLOURS[corner], label=_label(corner, data["codes"]["conditions"]))
+        label = _label(corner, data["codes"]["conditions"])
+        axes.plot(range(CODES), data["codes"]["readings"], "o-", markersize=3, color=COLOURS[corner], label=label)
     target = corners[next(iter(corners))]["codes"]["figures"]["target_mv"]
     axes.axhline(target, color="0.3", linestyle="--", linewidth=0.8, label=f"target {target:g} mV")
     finish(fig, axes, "datasheet_codes.png", "VREF against trim code")
@@ -441,7 +448,8 @@ def plot_all(runs, corners, doc_dir):
     fig, axes = new("Supply rejection, code 16, 1 pF on VREF", "frequency (Hz)", "rejection (dB)")
     for corner, data in corners.items():
         curve = data["psrr"]["curve"]
-        axes.semilogx(curve[:, 0], curve[:, 1], color=COLOURS[corner], label=_label(corner, data["psrr"]["conditions"]))
+        label = _label(corner, data["psrr"]["conditions"])
+        axes.semilogx(curve[:, 0], curve[:, 1], color=COLOURS[corner], label=label)
     finish(fig, axes, "datasheet_psrr.png", "supply rejection against frequency")
 
     # The window shows the slowest corner's settling twice over
@@ -452,7 +460,8 @@ def plot_all(runs, corners, doc_dir):
         curve = data["startup"]["curve"]
         shown = curve[:, 0] <= window_us * 1e-6
         time_us = 1e6 * curve[shown, 0]
-        axes.plot(time_us, curve[shown, 1], color=COLOURS[corner], label=f"VREF, {_label(corner, data['startup']['conditions'])}")
+        label = "VREF, " + _label(corner, data["startup"]["conditions"])
+        axes.plot(time_us, curve[shown, 1], color=COLOURS[corner], label=label)
         axes.plot(time_us, curve[shown, 2], color=COLOURS[corner], linestyle=":", linewidth=0.9)
     axes.plot([], [], color="0.3", linestyle=":", label="VDD")
     finish(fig, axes, "datasheet_startup.png", "start-up transient")
@@ -460,7 +469,8 @@ def plot_all(runs, corners, doc_dir):
     data = corners["tt"]
     curve = data["noise"]["curve"]
     fig, axes = new("Output noise density, code 16, 1 pF on VREF", "frequency (Hz)", "noise (nV/sqrt(Hz))")
-    axes.loglog(curve[:, 0], 1e9 * curve[:, 1], color=COLOURS["tt"], label=_label("tt", data["noise"]["conditions"]))
+    label = _label("tt", data["noise"]["conditions"])
+    axes.loglog(curve[:, 0], 1e9 * curve[:, 1], color=COLOURS["tt"], label=label)
     finish(fig, axes, "datasheet_noise.png", "output noise density")
     return written
 
