@@ -451,6 +451,58 @@ be the gate tunnelling current of the on bit-4 switch at the top of RP, which th
 netlist notes and the model has no term for; no run has separated it yet. The model also leaves out noise, every dynamic
 behaviour (start-up, supply rejection) and mismatch, which the records below draw.
 
+Records on the model
+--------------------
+
+``make model-fit`` fits the model at tt, slow and fast (``runs/records.toml``, bench
+model_fit: the model bench's block runs without the transistor curve). ``make
+model-grid`` then runs the compiled model over every code, 1.05, 1.2 and 1.32 V, and -40
+to 105 C in 5 C steps with 27 C, and writes build/records/model_grid/grid_CORNER.csv. The
+last run gave:
+
+======  ==========  ==========  ===============  ==============  ===========================
+corner  code 0      code 31     step, least to   line, largest   VREF span over temperature,
+        (27 C,      (27 C,      largest          over the grid   least to largest code
+        1.2 V)      1.2 V)
+======  ==========  ==========  ===============  ==============  ===========================
+tt      477.45 mV   385.62 mV   2.43 to 3.61 mV  0.030 mV        4.53 to 5.18 mV
+slow    513.21 mV   414.96 mV   2.60 to 3.86 mV  0.048 mV        5.45 to 6.24 mV
+fast    440.83 mV   355.62 mV   2.25 to 3.35 mV  0.016 mV        4.58 to 6.22 mV
+======  ==========  ==========  ===============  ==============  ===========================
+
+Codes 0 and 31 agree with the transistors' codes bench within 0.34 mV (fast, code 0).
+The model's line is the static one. The line bench's 0.095 to 0.117 mV comes from a
+supply sag and ramp in a transient and is three times larger.
+
+``make model-mismatch`` fits the model at ten mismatch samples at tt (seeds 1 to 10), and
+draws 300 cards a corner about each corner's nominal card with the covariance of those
+ten fits (the fitted parameters move together, so no parameter is drawn on its own). Each
+card is trimmed by the production procedure on the compiled model and run over the drift
+bench's 17 temperatures at the corner supply. The last run (seed 20261225):
+
+======  ===============  =========  ==================  ============  ================
+corner  landed within    codes      trim error          drift, mean   over 100 ppm/C,
+        3 mV                                            sigma, max    over 85
+======  ===============  =========  ==================  ============  ================
+tt      300 of 300       10 to 21   -1.48 to +1.48 mV   79.1, 6.0,    1, 46
+                                                        101.4
+slow    299 of 300       21 to 31   -1.38 to +1.36 mV   89.3, 7.5,    18, 211
+                                                        113.7
+fast    299 of 300       0 to 9     -1.59 to +1.58 mV   97.7, 8.9,    108, 283
+                                                        125.8
+======  ===============  =========  ==================  ============  ================
+
+The target make exits with an error because two samples did not land: at slow and at
+fast one drawn card needs a code beyond 31 or below 0. The spread covers only the ten
+directions of the fitted samples and takes the tt spread to every corner. The model's
+own nominal card gives 77.7, 89.5 and 96.3 ppm/C at tt, slow and fast against the
+transistors' 78.4, 88.8 and 91.2: at fast its curve sits 0.24 mV high at -40 C and
+0.57 mV high at 40 C, and with 1 mV worth 16 ppm/C the box grows by 5 ppm/C. The fast
+samples inherit that offset, so the third of them over 100 ppm/C overstates the
+transistors, whose ten fast samples (Drift records) had 1 over 100 with a mean of
+93.1 ppm/C. The sigmas (6.0, 7.5 and 8.9 ppm/C) are close to the transistor samples'
+(10.0, 11.1 and 8.7).
+
 Design failures
 ---------------
 

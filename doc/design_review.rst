@@ -131,9 +131,10 @@ below names the run or test that covers it.
    * - V3
      - VREF overshoots to about 0.9 V near the end of the ramp at slow.
      - minor
-     - Not changed in this step; the figure goes into the datasheet, which is not written
-       yet.
-     - pending list (datasheet)
+     - Not bounded. The start-up bench prints the overshoot: 205 mV at tt, 541 mV at slow
+       (VREF near 1.0 V at the end of the ramp) and 79 mV at fast. The datasheet gives the
+       figures and asks a sensitive load to wait 15 us.
+     - ``make datasheet`` (startup bench, overshoot_mv); datasheet, Start-up
    * - V4
      - The whole circuit never ran at the crossings.
      - serious
@@ -198,5 +199,6 @@ below names the run or test that covers it.
      - minor
      - The procedure fits the 1/R law to its two first readings and then reads the
        neighbours. Its tests now also land on a ladder with R1 and R2 stepping 0.65% and RP
-       0.52% a code, the law of the ladders as built.
-     - ``tests/test_trim.py`` (gain_trim_ladder)
+       0.52% a code, the law of the ladders as built. The model fits each ladder on its
+       own (base and unit of R1, R2 and RP) from the resistor block run.
+     - ``tests/test_trim.py`` (gain_trim_ladder); model bench

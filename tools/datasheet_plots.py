@@ -288,6 +288,7 @@ def corner_data(runs, corner):
     agree(startup["overshoot_mv"], figure(printed, "overshoot_mv", log), "overshoot_mv", log)
     agree(startup["peak_us"], figure(printed, "peak_us", log), "peak_us", log, floor=0.01)
     startup["settle_us_printed"] = figure(printed, "settle_us", log)
+    startup["idd_ua"] = figure(printed, "idd_ua", log)
     data["startup"] = {"curve": curve, "figures": startup, "conditions": read_conditions(folder)}
 
     folder = run_folder(runs, "noise", corner)
@@ -343,6 +344,7 @@ def summary(runs, corners):
             _row("time of the peak", startup["peak_us"], "us"),
             _row("end value", startup["end_mv"], "mV"),
             _row("settled within 1%", startup["settle_us"], "us"),
+            _row("supply current, settled", startup["idd_ua"], "uA"),
             "",
         ]
 

@@ -50,9 +50,11 @@ because signoff cannot keep one row on the schematic; its schematic run stands b
 The extracted columns come from the whole `signoff run signoff/iliref.toml` of this tree in
 its last `.ci/run` on a clean clone, 2026-12-25; the schematic column comes from `signoff
 sim signoff/iliref.toml ... --schematic --samples 0` of the same tree, and for
-mismatch_yield from `signoff sim signoff/iliref.toml trim --corner slow --schematic`. No
-figure here comes from the model, which is not built yet. The limits are the
-specification's; dip_recovery, sat_margin and cover_mismatch are project rows.
+mismatch_yield from `signoff sim signoff/iliref.toml trim --corner slow --schematic`.
+model_agreement compares the fitted Verilog-A model with the transistors; no other figure
+here comes from the model. The limits are the specification's; dip_recovery, sat_margin
+and cover_mismatch are project rows. doc/datasheet.rst gives every error before and after
+trim, the noise, the start-up overshoot and the code table.
 
 | row | limit | extracted, tt | extracted, worst corner | schematic, worst corner |
 |---|---|---|---|---|
@@ -76,7 +78,7 @@ specification's; dip_recovery, sat_margin and cover_mismatch are project rows.
 | loop_gain_margin | at least 10 dB | 19.7 dB | 18.9 dB (fast) | 19.0 dB (fast) |
 | dip_recovery: VREF back within 1% after a 20 us dip to 0.3 V | at most 100 us | 4.0 us | 4.9 us (slow) | 4.8 us (slow) |
 | sat_margin: least VDS over VDSAT in the op-amp, bias and mirror | at least 50 mV | 75.9 mV | 66.9 mV (slow) | 66.9 mV (slow) |
-| model_agreement | at most 1.5 mV | not built | not built, pending | |
+| model_agreement, model against transistors over temperature | at most 1.5 mV | 0.074 mV | 0.817 mV (fast) | |
 | drift_stretch (gates nothing) | at most 50 ppm/C | 78.4 ppm/C | 91.2 ppm/C (fast) | 91.1 ppm/C (fast) |
 | psrr_stretch (gates nothing) | at least 55 dB | 55.4 dB | 50.6 dB (slow) | 50.6 dB (slow) |
 
@@ -90,16 +92,20 @@ extraction. Its planted fault, an open n-well tie in every DTMOST unit, is caugh
 `make rules` measures LU.b and the wide-line spacing rules on its GDS with the project's
 own script, and passes.
 
-What is still open stands in `signoff/pending`, printed by every CI run: the model, its row
-and fault, the datasheet, the drift of trimmed mismatch samples, the trim cover at the passive
-crossings, the input pair's margin at fast, the AC benches' operating point, and
-mismatch_yield running on the extraction where the specification asks for the schematic.
+Two planted circuit faults are caught: the op-amp's inputs swapped (function_tt) and the
+R1 ladder's bit-4 segment short by three elements (trim_step 28.5 mV at slow), which also
+moves the model's fitted R1 step from 0.648% to 0.492% a code.
+
+What is still open stands in `signoff/pending`, printed by every CI run: the drift of
+trimmed mismatch samples, the trim cover at the passive crossings, the input pair's margin
+at fast, the AC benches' operating point, and mismatch_yield running on the extraction
+where the specification asks for the schematic.
 
 ## Set-up and use
 
 The project needs ngspice 45, KLayout with its Python module, Magic and Netgen (through
-`signoff`), the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), Python 3 with NumPy
-and pytest, GNU make, and `signoff`, the sign-off command of this workplace, which the
+`signoff`), OpenVAF, the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), Python 3
+with NumPy, pytest and matplotlib, GNU make, and `signoff`, the sign-off command of this workplace, which the
 project needs and does not contain. Only a run whose last line is `SIGNOFF PASS` is signed
 off; `SIGNOFF OPEN` means that everything still failing is on the pending list.
 
@@ -112,6 +118,10 @@ the drawn core and `SIGNOFF OPEN` for the whole macro, with the model row on the
 
 | target | what it does |
 |---|---|
+| `make model` | compiles model/iliref.va with OpenVAF into build/model/iliref.osdi |
+| `make datasheet` | the datasheet's runs at tt, slow and fast, then its plots in doc/ |
+| `make model-fit`, `make model-grid` | the model fitted at the corners, then VREF over every code, supply and temperature |
+| `make model-mismatch` | 300 model samples a corner drawn from fits at ten mismatch samples, trimmed and run over temperature |
 | `make layout` | draws the core, build/gds/iliref_core.gds |
 | `make extracted` | extracts the core with `signoff extract` and reduces the netlist for the whole-macro benches |
 | `make rules` | the project's own LU.b and wide-line spacing checks on the core's GDS |
@@ -122,17 +132,19 @@ the drawn core and `SIGNOFF OPEN` for the whole macro, with the model row on the
 | `make drift-mismatch` | drift of ten trimmed mismatch samples at tt, slow and fast |
 | `make dtmost`, `make dtmost-geometry` | DTMOST characterisation and the size study |
 
-Their results are recorded in doc/design_notes.rst.
+Their results are recorded in doc/design_notes.rst, failures too.
 
 ## Layout of the tree
 
 | folder | contents |
 |---|---|
 | cells/ | one block a file, hand-written SPICE; `iliref_res.sp` and `iliref_ladders.sp` are generated by `tools/gen_res.py` |
+| model/ | the Verilog-A model |
 | layout/ | the core's klayout.db script and its plot |
 | benches/ | ngspice decks, one a bench, and `target.inc` with the trim target |
-| iliref/ | production trim, the command benches, the layout rule script and the netlist reduction |
+| iliref/ | production trim, the command benches, the model's block runs, fit and records, the layout rule script and the netlist reduction |
+| tools/ | resistor netlist generator, DTMOST summaries and the datasheet's plot script |
 | signoff/ | sign-off configurations, locked limits and the pending list |
-| runs/ | configurations for the records kept outside CI (crossings, drift at fixed codes) |
+| runs/ | configurations for the records kept outside CI (crossings, drift at fixed codes, the model's fits, the datasheet) |
 | tests/ | pytest cases, planted faults |
-| doc/ | design notes, the design review and the layout plot |
+| doc/ | datasheet with its plots, design notes, the design review and the layout plot |
