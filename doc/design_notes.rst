@@ -451,6 +451,15 @@ be the gate tunnelling current of the on bit-4 switch at the top of RP, which th
 netlist notes and the model has no term for; no run has separated it yet. The model also leaves out noise, every dynamic
 behaviour (start-up, supply rejection) and mismatch, which the records below draw.
 
+The second planted circuit fault (``tests/faults/r1_segment_short.patch``) leaves three
+of the six single elements out of the R1 ladder's bit-4 segment, so it holds about 9.4
+units instead of 16. The drawn ladders follow the netlist, so the fault's build remakes
+the layout and the extraction. signoff's faults check finds trim_step at 28.5 mV at slow
+(21.6 to 28.5 mV over the corners). The model's fit on the patched tree (``make layout
+extracted`` and ``signoff sim runs/records.toml model_fit --corner tt`` on a copy, not
+kept) moved the R1 ladder's fit error from 0.021 to 3.91 units, its step from 0.648% to
+0.492% a code, and R1/2RP at code 16 from 3.404 to 3.321.
+
 Records on the model
 --------------------
 
