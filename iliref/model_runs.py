@@ -1,7 +1,5 @@
 import math
 import re
-from dataclasses import dataclass
-from pathlib import Path
 
 from iliref import spice
 

@@ -106,18 +106,16 @@ def read_conditions(run_dir):
     return _number(supplies.pop(), str(deck)), _number(temps.pop(), str(deck))
 
 
-def read_columns(path, columns, names=None):
+def read_columns(path, columns, names=None, separator=None):
     """Rows of numbers with a rising first column; names, if given, must head the file."""
-    lines = _text(path).splitlines()
+    lines = [(number, line) for number, line in enumerate(_text(path).splitlines(), start=1) if line.strip()]
     if names is not None:
-        if not lines or lines[0].split() != list(names):
+        if not lines or [field.strip() for field in lines[0][1].split(separator)] != list(names):
             raise DataError(f"{path}: header is not {' '.join(names)}")
         lines = lines[1:]
     rows = []
-    for number, line in enumerate(lines, start=2 if names else 1):
-        fields = line.split()
-        if not fields:
-            continue
+    for number, line in lines:
+        fields = line.split(separator)
         if len(fields) != columns:
             raise DataError(f"{path}:{number}: {len(fields)} columns, {columns} expected")
         rows.append([_number(field, f"{path}:{number}") for field in fields])
@@ -130,21 +128,7 @@ def read_columns(path, columns, names=None):
 
 
 def read_drift_csv(path):
-    lines = [line for line in _text(path).splitlines() if line.strip()]
-    if not lines or lines[0].strip() != "temp_c,vref_mv":
-        raise DataError(f"{path}: header is not temp_c,vref_mv")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split(",")
-        if len(fields) != 2:
-            raise DataError(f"{path}:{number}: {len(fields)} fields, 2 expected")
-        rows.append([_number(field, f"{path}:{number}") for field in fields])
-    if len(rows) < 2:
-        raise DataError(f"{path}: fewer than two temperatures")
-    data = np.array(rows)
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise DataError(f"{path}: temperatures do not rise")
-    return data
+    return read_columns(path, 2, names=("temp_c", "vref_mv"), separator=",")
 
 
 def read_codes(path):
