@@ -19,6 +19,10 @@ _READ = re.compile(r"^\s*model_(\d+)\s*=\s*(\S+)\s*$")
 
 
 # PARAMETERS FROM THE BLOCK RUNS
+def _resistor_at_27c(params, name, code):
+    return params[f"{name}_fixed_ohm"] + params[f"{name}_base_ohm"] + code * params[f"{name}_unit_ohm"]
+
+
 def build_parameters(dtmost, resistors, core, mirror):
     """Model card values and the fit figures that go with them."""
     params = {"law_span": model_fit.LAW_SPAN}
@@ -67,12 +71,11 @@ def build_parameters(dtmost, resistors, core, mirror):
         params[f"{part}_tc1_per_k"] = tc1 / one
         params[f"{part}_tc2_per_k2"] = tc2 / one
     figures["ladder_fit_error_units"] = ladder_error
-    figures["r1_over_2rp"] = (params["r1_fixed_ohm"] + params["r1_base_ohm"] + 16 * params["r1_unit_ohm"]) / (
-        2 * (params["rp_fixed_ohm"] + params["rp_base_ohm"] + 16 * params["rp_unit_ohm"]))
-    figures["rp_step_pct"] = 100 * params["rp_unit_ohm"] / (
-        params["rp_fixed_ohm"] + params["rp_base_ohm"] + 16 * params["rp_unit_ohm"])
-    figures["r1_step_pct"] = 100 * params["r1_unit_ohm"] / (
-        params["r1_fixed_ohm"] + params["r1_base_ohm"] + 16 * params["r1_unit_ohm"])
+    r1_16 = _resistor_at_27c(params, "r1", 16)
+    rp_16 = _resistor_at_27c(params, "rp", 16)
+    figures["r1_over_2rp"] = r1_16 / (2 * rp_16)
+    figures["rp_step_pct"] = 100 * params["rp_unit_ohm"] / rp_16
+    figures["r1_step_pct"] = 100 * params["r1_unit_ohm"] / r1_16
 
     # source unit ratios
     i_a = np.asarray(mirror["a"])
@@ -217,9 +220,7 @@ def model_deck(params, reads, osdi):
 
 
 def parse_model_reads(log_text, count):
-    trouble = [line.strip() for line in log_text.splitlines() if spice._TROUBLE.search(line)]
-    if trouble:
-        raise spice.SimulationError("ngspice reported: " + " | ".join(trouble[:3]))
+    spice.check_log(log_text)
     values = {}
     for line in log_text.splitlines():
         match = _READ.match(line)
@@ -227,7 +228,7 @@ def parse_model_reads(log_text, count):
             index = int(match.group(1))
             if index in values or index >= count:
                 raise spice.LogError(f"model_{index} printed twice or beyond {count} reads")
-            values[index] = spice._number(match.group(2), f"model_{index}")
+            values[index] = spice.number(match.group(2), f"model_{index}")
     if sorted(values) != list(range(count)):
         raise spice.LogError(f"{len(values)} of {count} model reads in the log")
     readings = [values[index] for index in range(count)]
@@ -243,19 +244,14 @@ def run_model(params, reads, work_dir, name, osdi=MODEL_OSDI, runner=spice.run_n
     return parse_model_reads(log, len(reads))
 
 
-class ModelReader:
+class ModelReader(spice.Reader):
     """Trim reader on the compiled model, for the production trim procedure."""
 
     def __init__(self, params, work_dir, temp_c, vdd, name, osdi=MODEL_OSDI):
+        super().__init__(None, temp_c, vdd, name)
         self.params = params
         self.work_dir = work_dir
-        self.temp_c = temp_c
-        self.vdd = vdd
-        self.name = name
         self.osdi = osdi
-        self.batches = 0
 
-    def __call__(self, codes):
-        self.batches += 1
-        reads = [spice.Read(code, self.temp_c, self.vdd) for code in codes]
-        return run_model(self.params, reads, self.work_dir, f"{self.name}_{self.batches}", self.osdi)
+    def measure(self, reads, name):
+        return run_model(self.params, reads, self.work_dir, name, self.osdi)

@@ -14,7 +14,6 @@ from iliref.trim import TargetOutOfRange, read_target_mv, trim
 
 GRID_VDDS = (1.05, 1.2, 1.32)
 GRID_TEMPS_C = tuple(sorted(set(range(-40, 106, 5)) | {27}))
-CORNER_VDD = {"tt": 1.2, "slow": 1.05, "fast": 1.32}
 SEED = 20261225
 
 
@@ -70,7 +69,9 @@ def _trim_and_drift(job):
     }
 
 
-def mismatch_record(nominal, keys, deviations, corner_vdd, count, out_dir, workers):
+def mismatch_record(nominal, keys, deviations, count, out_dir, workers):
+    # The card's line is taken about the corner supply of its fit, where drift is run
+    corner_vdd = nominal["line_vdd_v"]
     target_mv = read_target_mv()
     cards = draw_cards(nominal, keys, deviations, count)
     jobs = [(i, card, corner_vdd, str(Path(out_dir) / f"worker_{i % workers}"), target_mv)
@@ -154,8 +155,8 @@ def main(argv=None):
     cards = {}
     for item in args.card:
         corner, _, path = item.partition("=")
-        if corner not in CORNER_VDD or not path:
-            raise SystemExit(f"model_records: --card wants CORNER=PATH with a corner of {sorted(CORNER_VDD)}")
+        if not corner or not path:
+            raise SystemExit("model_records: --card wants CORNER=PATH")
         cards[corner] = _card(path)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
@@ -175,8 +176,7 @@ def main(argv=None):
     (out / "spreads.json").write_text(json.dumps(sigma, indent=1, sort_keys=True))
     status = 0
     for corner, card in cards.items():
-        results = mismatch_record(card, keys, deviations, CORNER_VDD[corner], args.count, out / corner,
-                                  args.workers)
+        results = mismatch_record(card, keys, deviations, args.count, out / corner, args.workers)
         (out / f"mismatch_{corner}.json").write_text(json.dumps(results, indent=1))
         summary = summarise_mismatch(results)
         print(f"{corner}: " + ", ".join(f"{k} = {v}" for k, v in summary.items()))

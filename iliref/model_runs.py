@@ -2,12 +2,11 @@ import math
 import re
 
 from iliref import spice
-
-T0_K = 300.15
-KELVIN = 273.15
+from iliref.bench_drift import DRIFT_TEMPS_C
+from iliref.model_fit import KELVIN, T0_K
 
 # BLOCK RUN POINTS
-DTMOST_TEMPS_C = (-40, -30, -20, -10, 0, 10, 20, 27, 30, 40, 50, 60, 70, 80, 90, 100, 105)
+DTMOST_TEMPS_C = DRIFT_TEMPS_C
 BLOCK_TEMPS_C = (-40, -5, 27, 65, 105)
 LINE_VDDS = (1.05, 1.2, 1.32)
 LINE_TEMP_C = 27
@@ -31,9 +30,7 @@ _PRINTED = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 # PRINTED FIGURES
 def printed_values(log_text, names):
     """The named 'name = number' lines of a log; each must appear exactly once."""
-    trouble = [line.strip() for line in log_text.splitlines() if spice._TROUBLE.search(line)]
-    if trouble:
-        raise spice.SimulationError("ngspice reported: " + " | ".join(trouble[:3]))
+    spice.check_log(log_text)
     values = {}
     for line in log_text.splitlines():
         match = _PRINTED.match(line)
@@ -42,7 +39,7 @@ def printed_values(log_text, names):
         name = match.group(1)
         if name in values:
             raise spice.LogError(f"{name} printed twice")
-        values[name] = spice._number(match.group(2), name)
+        values[name] = spice.number(match.group(2), name)
     missing = [name for name in names if name not in values]
     if missing:
         raise spice.LogError("not in the log: " + ", ".join(missing[:4]))

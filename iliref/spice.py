@@ -202,7 +202,14 @@ def run_ngspice(deck_text, work_dir, name):
 
 
 # PARSE
-def _number(text, what):
+def check_log(log_text):
+    """Fail on any line where ngspice reports an error, a stop or a failed step."""
+    trouble = [line.strip() for line in log_text.splitlines() if _TROUBLE.search(line)]
+    if trouble:
+        raise SimulationError("ngspice reported: " + " | ".join(trouble[:3]))
+
+
+def number(text, what):
     try:
         value = float(text)
     except ValueError:
@@ -214,9 +221,7 @@ def _number(text, what):
 
 def parse_reads(log_text, count):
     """VREF of each read, in volts, from the log of a read_deck run."""
-    trouble = [line.strip() for line in log_text.splitlines() if _TROUBLE.search(line)]
-    if trouble:
-        raise SimulationError("ngspice reported: " + " | ".join(trouble[:3]))
+    check_log(log_text)
 
     values = {}
     done = None
@@ -229,7 +234,7 @@ def parse_reads(log_text, count):
                 raise LogError(f"{kind}_{index} printed twice")
             if index >= count:
                 raise LogError(f"{kind}_{index} is beyond the {count} reads of the deck")
-            values[key] = _number(text, f"{kind}_{index}")
+            values[key] = number(text, f"{kind}_{index}")
             continue
         match = _DONE.match(line)
         if match:
@@ -264,7 +269,7 @@ def parse_probes(log_text, count, probes):
             raise LogError(f"unexpected probe_{name}_{index} in the log")
         if (name, index) in values:
             raise LogError(f"probe_{name}_{index} printed twice")
-        values[(name, index)] = _number(match.group(3), f"probe_{name}_{index}")
+        values[(name, index)] = number(match.group(3), f"probe_{name}_{index}")
     missing = [f"probe_{name}_{index}" for name in by_name for index in range(count) if (name, index) not in values]
     if missing:
         raise LogError("not in the log: " + ", ".join(missing[:4]))
@@ -305,4 +310,7 @@ class Reader:
     def __call__(self, codes):
         self.batches += 1
         reads = [Read(code, self.temp_c, self.vdd) for code in codes]
-        return measure(self.bench, reads, f"{self.name}_{self.batches}")
+        return self.measure(reads, f"{self.name}_{self.batches}")
+
+    def measure(self, reads, name):
+        return measure(self.bench, reads, name)

@@ -3,7 +3,6 @@
 
 import argparse
 import itertools
-import math
 import sys
 
 # RPPD, 2 UM WIDE, TYPICAL AT 27 C
