@@ -44,12 +44,14 @@ tt:
 	done
 
 # LAYOUT
-# The kit's PCells draw inside KLayout itself, one run for the whole core.
+# The kit's PCells draw inside KLayout itself, one run for the whole core. The kit's PCell
+# library writes a fixed file name in the temporary folder while it loads, so two trees
+# drawn at once (the planted faults' builds) collide there. Each tree gets its own folder.
 layout: build/gds/iliref_core.gds
 
 build/gds/iliref_core.gds: layout/iliref_core.py cells/iliref_core.sp cells/iliref_ladders.sp
-	mkdir -p build/gds
-	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/iliref_core.py
+	mkdir -p build/gds build/tmp
+	TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/iliref_core.py
 
 # Magic's extraction of the core, reduced for the whole-macro benches
 extracted: build/gds/iliref_core.gds

@@ -728,3 +728,11 @@ Forced-current DTMOST operating points
   operating point at each temperature. At tt one of 68 points came out at -4.4e12 V with no
   error in the log. Fix: the units are swept in voltage and the voltage at each current is
   found on the sweep, and a missing crossing fails the run.
+
+Fault builds colliding in the temporary folder
+  A clean-clone CI run failed the faults check: the build of pair_inputs_swapped stopped
+  in the kit's PCell library with no /tmp/bondpad_code_pre.py, while the build of
+  r1_segment_short drew its own copy of the core at the same time (the run before it had
+  passed). Cause: the library writes and removes that fixed file name in the temporary
+  folder as it loads. Fix: ``make layout`` runs KLayout with a temporary folder inside
+  its own tree's build/.
