@@ -113,7 +113,7 @@ off; `SIGNOFF OPEN` means that everything still failing is on the pending list.
     make tt      # every bench of the whole macro at tt, one row a line
 
 `bash .ci/run` installs what the tests need and calls `make test`. Its last run on a clean
-clone took 718 s on 8 cores: 191 pytest cases passed, the layout rules passed, and both
+clone took 830 s on 8 cores: 191 pytest cases passed, the layout rules passed, and both
 configurations gave `SIGNOFF PASS` (the whole macro with 21 of 21 rows and both circuit
 faults caught; the drawn core with DRC, LVS, its row and its layout fault). The project's
 own open items stay on the pending list, which every run prints.
