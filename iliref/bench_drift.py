@@ -4,7 +4,10 @@ from iliref import spice
 from iliref.bench_trim import production_trim
 from iliref.trim import TargetFileError, TrimError, read_target_mv
 
-DRIFT_TEMPS_C = (-40, -30, -20, -10, 0, 10, 20, 27, 30, 40, 50, 60, 70, 80, 90, 100, 105)
+# The box needs the ends and the peak, which lies between 10 and 45 C at every corner, so
+# the grid is dense there and sparse where the curve is smooth. Against the 17-point grid
+# it read the same box within 0.2 ppm/C at tt, slow and fast (design notes, Drift read).
+DRIFT_TEMPS_C = (-40, -20, 0, 10, 20, 27, 35, 45, 60, 80, 105)
 REFERENCE_TEMP_C = 27
 CURVE_FILE = "drift.csv"  # trimmed output against temperature, for the datasheet plots
 

@@ -2,7 +2,7 @@ import json
 import sys
 
 from iliref import model, model_runs, spice
-from iliref.bench_drift import DRIFT_TEMPS_C
+from iliref.model_runs import MODEL_TEMPS_C
 from iliref.bench_trim import TRIM_TEMP_C, TRIM_VDD, production_trim
 from iliref.model_fit import FitError
 from iliref.trim import TargetFileError, TrimError, read_target_mv, trim
@@ -39,7 +39,7 @@ def main():
 
         # TRANSISTORS: PRODUCTION TRIM, THEN THE DRIFT RUN
         result = production_trim(bench, target_mv)
-        reads = [spice.Read(result.code, temp_c, bench.vdd) for temp_c in DRIFT_TEMPS_C]
+        reads = [spice.Read(result.code, temp_c, bench.vdd) for temp_c in MODEL_TEMPS_C]
         transistor_mv = spice.measure(bench, reads, "transistors")
 
         # MODEL: THE SAME TRIM, THEN THE SAME CURVE AT THE TRANSISTORS' CODE
@@ -50,7 +50,7 @@ def main():
         print(f"bench_model: {error}", file=sys.stderr)
         return 1
 
-    for temp_c, t_mv, m_mv in zip(DRIFT_TEMPS_C, transistor_mv, model_mv):
+    for temp_c, t_mv, m_mv in zip(MODEL_TEMPS_C, transistor_mv, model_mv):
         print(f"curve at {temp_c:g} C: transistors {t_mv:.4f} mV, model {m_mv:.4f} mV")
     print(f"code = {result.code}")
     print(f"model_code = {model_result.code}")

@@ -7,7 +7,8 @@ from pathlib import Path
 import numpy as np
 
 from iliref import model, spice
-from iliref.bench_drift import DRIFT_TEMPS_C, box_ppm_per_c
+from iliref.bench_drift import box_ppm_per_c
+from iliref.model_runs import MODEL_TEMPS_C
 from iliref.bench_model import PARAMETER_FILE
 from iliref.bench_trim import LANDED_MV, TRIM_TEMP_C, TRIM_VDD
 from iliref.trim import TargetOutOfRange, read_target_mv, trim
@@ -58,14 +59,14 @@ def _trim_and_drift(job):
         result = trim(reader, target_mv)
     except TargetOutOfRange:
         return {"index": index, "landed": False, "code": None, "error_mv": None, "ppm_per_c": None}
-    reads = [spice.Read(result.code, temp_c, corner_vdd) for temp_c in DRIFT_TEMPS_C]
+    reads = [spice.Read(result.code, temp_c, corner_vdd) for temp_c in MODEL_TEMPS_C]
     curve = model.run_model(card, reads, work_dir, f"drift_{index}")
     return {
         "index": index,
         "landed": abs(result.error_mv) <= LANDED_MV,
         "code": result.code,
         "error_mv": result.error_mv,
-        "ppm_per_c": box_ppm_per_c(DRIFT_TEMPS_C, curve),
+        "ppm_per_c": box_ppm_per_c(MODEL_TEMPS_C, curve),
     }
 
 

@@ -2,11 +2,11 @@ import math
 import re
 
 from iliref import spice
-from iliref.bench_drift import DRIFT_TEMPS_C
 from iliref.model_fit import KELVIN, T0_K
 
 # BLOCK RUN POINTS
-DTMOST_TEMPS_C = DRIFT_TEMPS_C
+MODEL_TEMPS_C = (-40, -30, -20, -10, 0, 10, 20, 27, 30, 40, 50, 60, 70, 80, 90, 100, 105)
+DTMOST_TEMPS_C = MODEL_TEMPS_C
 BLOCK_TEMPS_C = (-40, -5, 27, 65, 105)
 LINE_VDDS = (1.05, 1.2, 1.32)
 LINE_TEMP_C = 27

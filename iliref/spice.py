@@ -9,10 +9,12 @@ from pathlib import Path
 from iliref.trim import TRIM_BITS
 
 SUPPLY_RAMP = "10u"
-READ_STEP = "0.1u"
+# Every corner settles within 1% by 13 us of the ramp's start, and the 17 reads of the
+# drift grid at 150 us on a 0.1 us step gave the same VREF to 0.1 uV (design notes, Drift read).
+READ_STEP = "0.2u"
 RETRY_STEP = "0.05u"
-READ_STOP = "150u"
-SETTLE_CHECK = "120u"
+READ_STOP = "50u"
+SETTLE_CHECK = "40u"
 SETTLE_LIMIT_MV = 0.5  # largest move of VREF between the settle check and the read
 KIT = "ihp-sg13g2"
 TOP_CELL_FILE = Path("cells") / "iliref.sp"
