@@ -10,7 +10,7 @@ export PDK = ihp-sg13g2
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES = function codes trim drift model diode line psrr startup loop ladder margin
 
-.PHONY: all model model-fit model-grid model-mismatch test pytest signoff dtmost dtmost-geometry drift-codes drift-mismatch crossings datasheet blocks tt layout extracted rules plot clean
+.PHONY: all model model-fit model-grid model-mismatch test pytest signoff dtmost dtmost-geometry drift-codes drift-samples attribution crossings datasheet blocks tt layout extracted rules plot clean
 
 all: model
 
@@ -76,13 +76,25 @@ dtmost:
 	$(PYTHON) tools/dtmost_summary.py build/dtmost
 
 # RECORDS OUTSIDE CI
-# Drift at fixed codes 4, 15 and 26; drift of ten trimmed mismatch samples a corner; the
-# whole circuit at the crossings of the specification's ranges.
+# Drift at fixed codes 4, 15 and 26; the whole circuit at the crossings of the
+# specification's ranges.
 drift-codes:
 	signoff sim runs/records.toml drift_codes --corner tt,slow,fast -j 3 --out build/records/drift_codes
 
-drift-mismatch:
-	signoff sim signoff/iliref.toml drift --corner tt,slow,fast --samples 10 -j 4 --out build/records/drift_mismatch
+# Drift of twenty trimmed samples at tt, slow and fast, beyond the row's ten at slow and fast
+drift-samples:
+	signoff sim signoff/iliref.toml drift --corner tt,slow,fast --samples 20 -j 4 --out build/records/drift_samples
+
+# Ten trimmed samples at slow and fast with the mismatch of one group of devices kept at a
+# time, and of all of them. signoff sim exits with 1 when a stretch row misses.
+ATTRIBUTION_GROUPS = mirror opamp dtmost pair resistors bias all
+attribution:
+	@for group in $(ATTRIBUTION_GROUPS); do \
+	  MISMATCH_GROUPS=$$group signoff sim signoff/iliref.toml drift --corner slow,fast --samples 10 -j 3 \
+	    --out build/records/attribution/$$group > build/records/attribution_$$group.log 2>&1; \
+	  [ $$? -le 1 ] || { echo "attribution: the $$group run failed"; exit 1; }; \
+	done
+	$(PYTHON) -m iliref.attribution build/records/attribution | tee build/records/attribution.txt
 
 crossings:
 	signoff sim runs/crossings.toml function codes startup loop --corner ff_hot_low,ss_bcs,ff_wcs -j 4 --out build/records/crossings

@@ -1,6 +1,6 @@
 import sys
 
-from iliref import spice
+from iliref import mismatch_groups, spice
 from iliref.bench_trim import production_trim
 from iliref.trim import TargetFileError, TrimError, read_target_mv
 
@@ -36,7 +36,7 @@ def write_curve(path, temps_c, vref_mv):
 
 def main():
     try:
-        bench = spice.Bench.from_environment()
+        bench = mismatch_groups.apply_to_bench(spice.Bench.from_environment())
         result = production_trim(bench, read_target_mv())
         reads = [spice.Read(result.code, temp_c, bench.vdd) for temp_c in DRIFT_TEMPS_C]
         vref_mv = spice.measure(bench, reads, "drift")
