@@ -14,9 +14,9 @@ rt0 t0 0 1k
 * VGA is the op-amp output, VG the mirror and start-up side of the break
 xcore vdd vss a b c k2 lp l1 l2 tail dp dn t0 t1 t2 t3 t4 iliref_core
 xamp vdd vss vbp vbn vcn tail dp dn vga iliref_amp
-xmirror vdd vg vcp a b c vref iliref_mirror
+xmirror vdd vg vcp a b c vref er iliref_mirror
 xbias vdd vss vbp vbn vcp vcn iliref_bias
-xstart vdd vss vg a vbp vbn dp dn iliref_start
+xstart vdd vss vg a vbp vbn dp dn er iliref_start
 xres a b c k2 l1 l2 lp vref vss iliref_res
 xwires vss a b c k2 lp l1 l2 tail dp dn vg vcp vbp vbn vcn vref iliref_wires
 cload vref vss 1p

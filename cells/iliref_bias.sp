@@ -16,11 +16,14 @@ XP2 VBN VBP VDD VDD sg13_lv_pmos w=4u l=2u ng=1          ; 1:1 mirror into the N
 * The drop from VDD to XP sets the source units' VSD. XPCR alone gives a drop that doubles
 * from -40 to 105 C, too little cold or too much hot at 1.05 V. The diode XPCL beside it
 * carries nothing cold and most of the branch current hot, which holds the drop at 0.29 to
-* 0.35 V over every corner.
+* 0.35 V over every corner. XRD below VDD takes the source units' degeneration drop off the
+* whole replica. Its PTAT current gives too little drop cold and too much hot, so it is
+* sized for 50 mV of margin on the source units at slow.
 XNCP VCP VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1         ; half unit, 0.25 uA
 XPCP VCP VCP XP VDD sg13_lv_pmos w=1u l=1u ng=1          ; cascode replica at the cascodes' density
-XPCR XP VCP VDD VDD sg13_lv_pmos w=0.2u l=15u ng=1       ; strongly inverted, gate on VCP
-XPCL XP XP VDD VDD sg13_lv_pmos w=4u l=4u ng=1           ; clamp when hot
+XPCR XP VCP XD VDD sg13_lv_pmos w=0.2u l=15u ng=1        ; strongly inverted, gate on VCP
+XPCL XP XP XD VDD sg13_lv_pmos w=4u l=4u ng=1            ; clamp when hot
+XRD VDD XD VDD rppd w=0.5u l=1230u b=0                    ; 640 kOhm, the units' drop and 60 mV more for the cold end
 
 * NMOS CASCODE BIAS
 XPCN VCN VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1         ; half unit, 0.25 uA

@@ -1,12 +1,15 @@
 * Start-up of the Iliref core loop
-.subckt iliref_start VDD VSS VG A VBP VBN DP DN
+.subckt iliref_start VDD VSS VG A VBP VBN DP DN ER
 
 * DIODE REFERENCE
-* XREP copies the source current at 1/80 into XDS, a quarter of a DTMOST unit, so DS sits
-* at the diode voltage of a unit carrying a twentieth of the branch current. In the running
-* core D1 carries about a third of it, so A stays tens of mV above DS (63 mV at fast and
-* 105 C); with both diodes off A lies far below DS. XOFF keeps DS up when the core carries nothing at all.
-XREP DS VG VDD VDD sg13_lv_pmos w=0.2u l=8u ng=1      ; 1/80 of a source unit, about 30 nA
+* XREP copies the source current at 1/800 into XDS, a quarter of a DTMOST unit, so DS sits
+* at the diode voltage of a unit carrying a two-hundredth of the branch current. In the
+* running core D1 carries about a third of it, so A stays well above DS; with both diodes
+* off A lies far below DS. XOFF keeps DS up when the core carries nothing at all. XREP
+* shares the degeneration resistor of the VREF unit, so it sees the units' own VSG. Its
+* share of that unit's current must stay small: at 1/80 it changed with temperature and
+* tilted VREF by 1 mV at tt.
+XREP DS VG ER VDD sg13_lv_pmos w=0.2u l=80u ng=1      ; 1/800 of a source unit, about 3 nA
 XDS VSS VSS DS VSS sg13_lv_pmos w=5u l=2u ng=1        ; one finger of the DTMOST unit, same density law
 XOFF DS VBP VDD VDD sg13_lv_pmos w=0.15u l=8u ng=1    ; about 5 nA from the bias
 

@@ -209,7 +209,7 @@ def mirror_deck(includes, vdd, core):
         "",
         f"VSUPPLY VDD 0 PWL(0 0 {spice.SUPPLY_RAMP} {vdd:.6g})",
         "xbias VDD 0 VBP VBN VCP VCN iliref_bias",
-        "xmirror VDD VG VCP A B C VREF iliref_mirror",
+        "xmirror VDD VG VCP A B C VREF ER iliref_mirror",
         "VVG VG 0 PWL(0 0 10u 0)",
     ]
     lines += [f"VM{net.upper()} {net.upper()} 0 PWL(0 0 10u 0)" for net in MIRROR_OUTPUTS]
