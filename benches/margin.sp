@@ -1,4 +1,4 @@
-Iliref saturation margins: VDS over VDSAT of the op-amp, bias and mirror after power-up, code 16
+Iliref saturation margins: VDS over VDSAT of the op-amp, its input pair, bias and mirror after power-up, code 16
 .include ../cells/iliref.sp
 
 * SUPPLY AND PINS
@@ -15,6 +15,20 @@ rt3 t3 0 1k
 rt2 t2 0 1k
 rt1 t1 0 1k
 rt0 t0 0 1k
+
+* INPUT PAIR PROBES
+* The extraction merges the pair's fingers and renumbers them, so the pair cannot be read
+* by instance name. Each probe is one finger pair of the drawn device, driven from copies
+* of its own gate, source and drain voltages, so it sits at the pair's bias and loads
+* nothing. Its VDS is the pair's, and its VDSAT is that of the same geometry at that bias.
+epa_g pa_g 0 xdut.a 0 1
+epa_s pa_s 0 xdut.tail 0 1
+epa_d pa_d 0 xdut.dn 0 1
+xpa pa_d pa_g pa_s pa_s sg13_lv_pmos w=20u l=7.5u ng=2
+epb_g pb_g 0 xdut.b 0 1
+epb_s pb_s 0 xdut.tail 0 1
+epb_d pb_d 0 xdut.dp 0 1
+xpb pb_d pb_g pb_s pb_s sg13_lv_pmos w=20u l=7.5u ng=2
 
 .options method=gear reltol=1e-4
 .control
@@ -41,6 +55,9 @@ set pmos = ( $pmos xmirror.xsb2 xmirror.xcb2 )
 set pmos = ( $pmos xmirror.xsc xmirror.xcc )
 set pmos = ( $pmos xmirror.xsr xmirror.xcr )
 
+* The core's input pair, read through its probes XPA and XPB
+set probes = ( xpa xpb )
+
 * DIODE-CONNECTED DEVICES
 * In weak inversion at 105 C a diode's VGS can fall below the model's VDSAT of about 4.5 UT,
 * which says nothing about the diode.
@@ -54,6 +71,9 @@ foreach device $nmos $nmos_diodes
 end
 foreach device $pmos $pmos_diodes
   save @n.xdut.{$device}.nsg13_lv_pmos[vds] @n.xdut.{$device}.nsg13_lv_pmos[vdss]
+end
+foreach probe $probes
+  save @n.{$probe}.nsg13_lv_pmos[vds] @n.{$probe}.nsg13_lv_pmos[vdss]
 end
 tran 0.1u 150u
 
@@ -94,6 +114,20 @@ else
   foreach device $pmos
     let vds = abs(@n.xdut.{$device}.nsg13_lv_pmos[vds][last])
     let vdsat = abs(@n.xdut.{$device}.nsg13_lv_pmos[vdss][last])
+    let margin_mv = 1000 * (vds - vdsat)
+    echo "device $device: margin $&margin_mv mV, vds $&vds V, vdsat $&vdsat V"
+    if margin_mv < sat_min_mv
+      let sat_min_mv = margin_mv
+      set sat_min_device = $device
+    end
+    if margin_mv < 50
+      set under = "$under $device"
+    end
+  end
+  foreach probe $probes
+    set device = xcore.$probe
+    let vds = abs(@n.{$probe}.nsg13_lv_pmos[vds][last])
+    let vdsat = abs(@n.{$probe}.nsg13_lv_pmos[vdss][last])
     let margin_mv = 1000 * (vds - vdsat)
     echo "device $device: margin $&margin_mv mV, vds $&vds V, vdsat $&vdsat V"
     if margin_mv < sat_min_mv
