@@ -14,34 +14,95 @@ rt2 t2 0 1k
 rt1 t1 0 1k
 rt0 t0 0 1k
 
+* NEWTON SEEDS
+* Set from the power-up in the control block, so the Newton operating point starts from the
+* running state. Every named net of the blocks is seeded but the resistor and ladder nodes.
+.param ns_vref=0 ns_a=0 ns_b=0 ns_c=0 ns_k2=0 ns_tail=0 ns_dp=0 ns_dn=0 ns_vg=0 ns_vbp=0
++ ns_vbn=0 ns_vcp=0 ns_vcn=0 ns_xamp_out1=0 ns_xamp_mid=0 ns_xamp_nb=0 ns_xamp_nc=0
++ ns_xbias_xp=0 ns_xbias_xn=0 ns_xbias_rs=0 ns_xbias_rsm=0 ns_xbias_xh=0
++ ns_xmirror_sa=0 ns_xmirror_sb1=0 ns_xmirror_sb2=0 ns_xmirror_sc=0 ns_xmirror_sr=0
++ ns_xstart_cd=0 ns_xstart_ct=0 ns_xstart_ds=0 ns_xstart_ib=0 ns_xstart_ibd=0
++ ns_xstart_kick=0 ns_xstart_run=0 ns_xstart_stuck=0
+.nodeset v(vref)={ns_vref} v(xdut.a)={ns_a} v(xdut.b)={ns_b} v(xdut.c)={ns_c}
++ v(xdut.k2)={ns_k2} v(xdut.tail)={ns_tail} v(xdut.dp)={ns_dp} v(xdut.dn)={ns_dn}
++ v(xdut.vg)={ns_vg} v(xdut.vbp)={ns_vbp} v(xdut.vbn)={ns_vbn}
++ v(xdut.vcp)={ns_vcp} v(xdut.vcn)={ns_vcn} v(xdut.xamp.out1)={ns_xamp_out1}
++ v(xdut.xamp.mid)={ns_xamp_mid} v(xdut.xamp.nb)={ns_xamp_nb}
++ v(xdut.xamp.nc)={ns_xamp_nc} v(xdut.xbias.xp)={ns_xbias_xp}
++ v(xdut.xbias.xn)={ns_xbias_xn} v(xdut.xbias.rs)={ns_xbias_rs}
++ v(xdut.xbias.rsm)={ns_xbias_rsm} v(xdut.xbias.xh)={ns_xbias_xh}
++ v(xdut.xmirror.sa)={ns_xmirror_sa} v(xdut.xmirror.sb1)={ns_xmirror_sb1}
++ v(xdut.xmirror.sb2)={ns_xmirror_sb2} v(xdut.xmirror.sc)={ns_xmirror_sc}
++ v(xdut.xmirror.sr)={ns_xmirror_sr} v(xdut.xstart.cd)={ns_xstart_cd}
++ v(xdut.xstart.ct)={ns_xstart_ct} v(xdut.xstart.ds)={ns_xstart_ds}
++ v(xdut.xstart.ib)={ns_xstart_ib} v(xdut.xstart.ibd)={ns_xstart_ibd}
++ v(xdut.xstart.kick)={ns_xstart_kick} v(xdut.xstart.run)={ns_xstart_run}
++ v(xdut.xstart.stuck)={ns_xstart_stuck}
+
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
 
-* OPERATING POINT
-* Skip gmin and source stepping and take the operating point from a 100 us power-up from
-* zero (the transient op). Stepping converges or fails on small details of the circuit
-* and can end in the zero state.
+* POWER-UP
+* Gmin and source stepping fail at slow, so the running state is first reached by a 100 us
+* power-up from zero (the transient op).
 optran 0 0 0 0.1u 100u 0
+op
+let vref_power_up_mv = 1000 * v(vref)
+echo "vref_power_up_mv = $&vref_power_up_mv"
+set vref_power_up_mv = $&vref_power_up_mv
+
+* NEWTON OPERATING POINT
+* The power-up's voltages become the nodesets, and the operating point is solved again by
+* Newton alone, with stepping and the transient op switched off, so a Newton that does not
+* converge stops the run with an error. The AC analysis solves its operating point the same way.
+set nets = ( vref xdut.a xdut.b xdut.c xdut.k2 xdut.tail )
+set seeds = ( ns_vref ns_a ns_b ns_c ns_k2 ns_tail )
+set nets = ( $nets xdut.dp xdut.dn xdut.vg xdut.vbp xdut.vbn xdut.vcp )
+set seeds = ( $seeds ns_dp ns_dn ns_vg ns_vbp ns_vbn ns_vcp )
+set nets = ( $nets xdut.vcn xdut.xamp.out1 xdut.xamp.mid xdut.xamp.nb xdut.xamp.nc xdut.xbias.xp )
+set seeds = ( $seeds ns_vcn ns_xamp_out1 ns_xamp_mid ns_xamp_nb ns_xamp_nc ns_xbias_xp )
+set nets = ( $nets xdut.xbias.xn xdut.xbias.rs xdut.xbias.rsm xdut.xbias.xh xdut.xmirror.sa xdut.xmirror.sb1 )
+set seeds = ( $seeds ns_xbias_xn ns_xbias_rs ns_xbias_rsm ns_xbias_xh ns_xmirror_sa ns_xmirror_sb1 )
+set nets = ( $nets xdut.xmirror.sb2 xdut.xmirror.sc xdut.xmirror.sr xdut.xstart.cd xdut.xstart.ct xdut.xstart.ds )
+set seeds = ( $seeds ns_xmirror_sb2 ns_xmirror_sc ns_xmirror_sr ns_xstart_cd ns_xstart_ct ns_xstart_ds )
+set nets = ( $nets xdut.xstart.ib xdut.xstart.ibd xdut.xstart.kick xdut.xstart.run xdut.xstart.stuck )
+set seeds = ( $seeds ns_xstart_ib ns_xstart_ibd ns_xstart_kick ns_xstart_run ns_xstart_stuck )
+let index = 1
+foreach net $nets
+  set seed = $seeds[$&index]
+  let value = v($net)
+  alterparam $seed = $&value
+  let index = index + 1
+end
+reset
+optran 1 0 0 0 100u 0
 op
 let vref_op_mv = 1000 * v(vref)
 let k2_op = v(xdut.k2)
 echo "vref_op_mv = $&vref_op_mv"
+let op_moved_mv = abs(vref_op_mv - $vref_power_up_mv)
 set k2_op = $&k2_op
+set op_moved_mv = $&op_moved_mv
 ac dec 20 10 100meg
 let rejection = -db(v(vref) / v(vsrc))
 
-* A stuck core has no D2 current and gives no figure
-if $k2_op > 10m
-  meas ac at_10k find rejection at=10k
-  meas ac at_1k find rejection at=1k
-  meas ac at_1meg find rejection at=1meg
-  echo "db_10k = $&at_10k"
-  echo "db_1k = $&at_1k"
-  echo "db_1meg = $&at_1meg"
-  wrdata psrr.dat rejection
-else
+* A stuck core has no D2 current and gives no figure, nor does a Newton operating point
+* away from the power-up's
+if $k2_op < 10m
   echo "no D2 current: K2 at $k2_op V"
+else
+  if $op_moved_mv > 0.1
+    echo "the Newton operating point left the power-up's: VREF moved $op_moved_mv mV"
+  else
+    meas ac at_10k find rejection at=10k
+    meas ac at_1k find rejection at=1k
+    meas ac at_1meg find rejection at=1meg
+    echo "db_10k = $&at_10k"
+    echo "db_1k = $&at_1k"
+    echo "db_1meg = $&at_1meg"
+    wrdata psrr.dat rejection
+  end
 end
 .endc
 .end
