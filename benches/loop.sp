@@ -26,7 +26,8 @@ iinj 0 vg dc 0 ac 0
 
 * NEWTON SEEDS
 * Set from the power-up in the control block, so the Newton operating point starts from the
-* running state. Every named net of the blocks is seeded but the resistor and ladder nodes.
+* running state. The blocks' ports and the inner nets of the op-amp, bias, mirror and
+* start-up that fix their state are seeded, and the rest follow them.
 .param ns_vref=0 ns_a=0 ns_b=0 ns_c=0 ns_k2=0 ns_tail=0 ns_dp=0 ns_dn=0 ns_vg=0 ns_vga=0
 + ns_vbp=0 ns_vbn=0 ns_vcp=0 ns_vcn=0 ns_xamp_out1=0 ns_xamp_mid=0 ns_xamp_nb=0
 + ns_xamp_nc=0 ns_xbias_xp=0 ns_xbias_xn=0 ns_xbias_rs=0 ns_xbias_rsm=0

@@ -385,12 +385,13 @@ Operating points of the AC benches
 Gmin and source stepping fail at slow on the present cells, and the transient op alone
 leaves the circuit at the last point of a transient rather than at a converged operating
 point. The psrr and loop benches therefore first power up for 100 us (the transient op,
-``optran`` with stepping skipped) and print that VREF as vref_power_up_mv. Every named net
-of the blocks but the resistor and ladder nodes (35 nets) then gets a ``.nodeset`` from
-the power-up's voltages through ``alterparam`` and ``reset``, and the operating point is
-solved again by Newton alone, with stepping and the transient op switched off (``optran 1 0
-0 0``). The AC analyses solve their own operating point the same way. A Newton that does not
-converge stops the run with an ngspice error, and a Newton VREF more than 0.1 mV from the
+``optran`` with stepping skipped) and print that VREF as vref_power_up_mv. The blocks'
+ports and 22 inner nets of the op-amp, bias, mirror and start-up (35 nets, 36 in the loop
+bench with the break's second side) then get a ``.nodeset`` from the power-up's voltages
+through ``alterparam`` and ``reset``, and the operating point is solved again by Newton
+alone, with stepping and the transient op switched off (``optran 1 0 0 0``). The AC
+analyses solve their own operating point the same way. A Newton that does not converge
+stops the run with an ngspice error, and a Newton VREF more than 0.1 mV from the
 power-up's gives no figure.
 
 The Newton operating point converged at tt, slow and fast in both benches (one transient
