@@ -8,9 +8,9 @@ KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export PDK = ihp-sg13g2
 
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES = function codes trim drift model diode line psrr startup loop ladder margin
+BENCHES = function codes trim drift model diode line psrr startup loop ladder margin noise
 
-.PHONY: all model model-fit model-grid model-mismatch test pytest signoff dtmost dtmost-geometry drift-codes drift-mismatch crossings datasheet blocks tt layout extracted rules plot clean
+.PHONY: all model model-fit model-grid model-mismatch test pytest signoff dtmost dtmost-geometry drift-codes drift-mismatch crossings noise-breakdown datasheet blocks tt layout extracted rules plot clean
 
 all: model
 
@@ -87,6 +87,13 @@ drift-mismatch:
 crossings:
 	signoff sim runs/crossings.toml function codes startup loop --corner ff_hot_low,ss_bcs,ff_wcs -j 4 --out build/records/crossings
 	signoff sim runs/crossings.toml ladder diode --corner ss_hot_bcs,ff_hot_low,ss_bcs,ff_wcs -j 4 --out build/records/crossings_ladder
+
+# Output noise from 0.1 to 10 Hz at tt split by device group. signoff sim exits with 1 while
+# the noise rows miss, so only a higher status stops the target.
+noise-breakdown: layout extracted
+	signoff sim signoff/iliref.toml noise --corner tt --at breakdown=1 --out build/records/noise_breakdown; \
+	  status=$$?; [ $$status -le 1 ] || exit $$status
+	$(PYTHON) -m iliref.noise_breakdown build/records/noise_breakdown/spec/noise/tt_breakdown_1.0
 
 # RECORDS ON THE MODEL
 # The model fitted at the three corners, then VREF over every code, supply and temperature;

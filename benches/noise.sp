@@ -22,6 +22,12 @@ xlone lone 0 0 rppd w=2u l=19.85u b=0
 ilone 0 lone dc 0 ac 1
 btemp temp_c 0 v=temper
 
+* BREAKDOWN SWITCH
+* Set to 1 from the command line (--at breakdown=1) for the per-device spectra of the low
+* band, which make noise-breakdown sorts into groups
+.param breakdown=0
+vbreakdown breakdown_flag 0 {breakdown}
+
 * ngspice 45 here is built with KLU, which has no noise analysis. Sparse 1.3 is its
 * default, and is named here so that no init file can switch the solver.
 .options method=gear reltol=1e-4 sparse
@@ -40,6 +46,8 @@ let temp_k = v(temp_c) + 273.15
 set temp_k = $&temp_k
 echo "vref_op_mv = $&vref_op_mv"
 set k2_op = $&k2_op
+let breakdown_op = v(breakdown_flag)
+set breakdown_op = $&breakdown_op
 
 * RPPD NOISE CHECK
 * The test source is 1 A into the lone element, so output over input noise is its
@@ -57,11 +65,23 @@ if $k2_op > 10m
   * LOW BAND, 0.1 TO 10 HZ
   * A run of several points leaves its integrated noise as the current plot, and its
   * spectrum as the plot before it
-  noise v(vref) vsup dec 20 0.1 10
+  if $breakdown_op > 0.5
+    noise v(vref) vsup dec 20 0.1 10 1
+  else
+    noise v(vref) vsup dec 20 0.1 10
+  end
   let noise_low_uv = 1e6 * onoise_total
   echo "noise_low_uv = $&noise_low_uv"
   setplot previous
   wrdata noise_low.dat onoise_spectrum
+
+  * Per-device spectra are densities in V/rtHz like the total, so their squares add up to
+  * the total's square at each point. The per-device integrals ngspice prints do not, so
+  * the breakdown integrates the spectra itself.
+  if $breakdown_op > 0.5
+    set filetype=ascii
+    write noise_devices.raw
+  end
 
   * HIGH BAND, 10 HZ TO 100 KHZ
   * At 20 points a decade from 10 Hz, index 0 is 10 Hz and index 40 is 1 kHz

@@ -512,6 +512,50 @@ transistors, whose ten fast samples (Drift records) had 1 over 100 with a mean o
 93.1 ppm/C. The sigmas (6.0, 7.5 and 8.9 ppm/C) are close to the transistor samples'
 (10.0, 11.1 and 8.7).
 
+Noise
+-----
+
+The noise bench (``benches/noise.sp``) runs ``.noise`` on the whole macro at code 16 with
+1 pF on VREF, on the Sparse solver because ngspice's KLU has no noise analysis. It prints
+the output noise integrated from 0.1 to 10 Hz, which the noise row holds to 75 uV rms at
+every corner (50 uV rms as its stretch row), and from 10 Hz to 100 kHz for the datasheet.
+A lone rppd element in the same deck is held to its 4kTR within 5% (row noise_rppd), so
+the resistors' noise is known to be in the figures.
+
+``make noise-breakdown`` runs the same bench at tt with ``--at breakdown=1``. The low band
+then also writes the spectrum of every device, and ``iliref/noise_breakdown.py`` sorts
+them into groups, integrates each group's power over 0.1 to 10 Hz and fails unless the
+squares of the device spectra add up to the total's square at every point and the groups'
+sum agrees with the printed figure within 1%. Note that ngspice's own per-device
+integrals do not add up here: in a trial run at tt their root sum of squares came to
+34 mV against the total's 93.5 uV, so the script integrates the spectra itself. Core devices are
+grouped by their nets in the run's netlist, since the extraction renames them.
+
+The breakdown of the landed tree (``make noise-breakdown``, extracted core, tt, 93.53 uV
+rms printed and summed):
+
+==========================  ==========  =====
+group                       uV rms      share
+==========================  ==========  =====
+input pair, A side          32.4        12.0%
+input pair, B side          32.4        12.0%
+D1                          43.1        21.2%
+D2 array                    11.7        1.6%
+D3 fingers                  5.5         0.3%
+source unit A (XSA)         33.5        12.8%
+source unit B1 (XSB1)       27.1        8.4%
+source unit B2 (XSB2)       27.1        8.4%
+source unit VREF (XSR)      22.7        5.9%
+half unit C (XSC)           2.8         0.1%
+op-amp loads                33.3        12.6%
+op-amp sinks                20.1        4.6%
+every other group           2.2         0.1%
+==========================  ==========  =====
+
+Flicker noise sets every large share. The pair, D1, the four full source units and the
+op-amp's loads and sinks carry 97.9% of the power. Reaching 75 uV rms means taking 35.7%
+of the power out (3,123 of 8,748 uV2), more than the pair's whole 24%.
+
 Design failures
 ---------------
 
