@@ -40,13 +40,15 @@ XDD_13 VSS VSS VSS VSS sg13_lv_pmos w=20u l=2u ng=4
 XDD_14 VSS VSS VSS VSS sg13_lv_pmos w=20u l=2u ng=4
 
 * INPUT PAIR
-* Four fingers in ABBA order, 300 um2 a side; the n-well rides on TAIL
-XPB_1 DP B TAIL TAIL sg13_lv_pmos w=20u l=7.5u ng=2  ; weak inversion, VSG under 0.45 V at slow
-XPB_2 DP B TAIL TAIL sg13_lv_pmos w=20u l=7.5u ng=2
-XPA_1 DN A TAIL TAIL sg13_lv_pmos w=20u l=7.5u ng=2
-XPA_2 DN A TAIL TAIL sg13_lv_pmos w=20u l=7.5u ng=2
-XPD_1 TAIL TAIL TAIL TAIL sg13_lv_pmos w=20u l=7.5u ng=2 ; end dummies
-XPD_2 TAIL TAIL TAIL TAIL sg13_lv_pmos w=20u l=7.5u ng=2
+* Four fingers in ABBA order, 600 um2 a side; the n-well rides on TAIL. The area halves the
+* pair's flicker noise at VREF. W and L grew together, so VSG and the margin over VDSAT at
+* fast stay where they were, and more area would cost the loop's gain margin.
+XPB_1 DP B TAIL TAIL sg13_lv_pmos w=28u l=10.7u ng=2  ; weak inversion, VSG under 0.45 V at slow
+XPB_2 DP B TAIL TAIL sg13_lv_pmos w=28u l=10.7u ng=2
+XPA_1 DN A TAIL TAIL sg13_lv_pmos w=28u l=10.7u ng=2
+XPA_2 DN A TAIL TAIL sg13_lv_pmos w=28u l=10.7u ng=2
+XPD_1 TAIL TAIL TAIL TAIL sg13_lv_pmos w=28u l=10.7u ng=2 ; end dummies
+XPD_2 TAIL TAIL TAIL TAIL sg13_lv_pmos w=28u l=10.7u ng=2
 
 * TRIM LADDERS
 xladders VDD VSS L1 L2 LP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 iliref_ladders

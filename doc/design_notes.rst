@@ -556,6 +556,64 @@ Flicker noise sets every large share. The pair, D1, the four full source units a
 op-amp's loads and sinks carry 97.9% of the power. Reaching 75 uV rms means taking 35.7%
 of the power out (3,123 of 8,748 uV2), more than the pair's whole 24%.
 
+The pair's share falls with its gate area, and the area loads A and B. We scaled W and L
+of the pair together, so its current density, VSG and margin over VDSAT stay put. Making
+it wider alone gave more (85.0 uV at tt for twice the area, because the higher gm also
+divides the loads' and sinks' noise referred to the input) but dropped the pair's margin
+at fast from 49.8 to 19.8 mV and to 8.5 mV at ff, 105 C, 1.32 V with high-resistance
+rppd (scratch runs of the margin deck on the pair alone, schematic, not kept). Three
+times the width lost the operating point of the AC benches at tt and slow. The scaled
+variants, each drawn and extracted (``signoff sim signoff/iliref.toml noise loop psrr
+--corner tt,slow,fast -j 2``, scratch runs):
+
+==========================  ==============  =============  =============  =============  ============
+pair, a side                noise tt, fast  phase margin   gain margin    psrr at 10     core (um)
+                            (uV rms)        slow (deg)     slow, fast     kHz, slow
+                                                           (dB)           (dB)
+==========================  ==============  =============  =============  =============  ============
+300 um2 (w=20u, l=7.5u)     93.5, 95.7      62.0           19.7, 18.9     50.6           210.1 x 251.1
+450 um2 (w=24.5u, l=9.2u)   89.8, 91.2      58.0           15.4, 15.4     50.4           210.1 x 253.4
+600 um2 (w=28u, l=10.7u)    87.9, 89.0      54.2           12.9, 13.2     50.1           222.8 x 255.1
+==========================  ==============  =============  =============  =============  ============
+
+Each instance has two fingers. The first row's noise at slow and fast comes from the
+datasheet runs of the landed tree. We took 600 um2 a side. It costs 7.8 degrees of phase
+margin and 6.7 dB of gain margin at slow (5.7 dB at fast), 0.5 dB of rejection at slow,
+and 600 um2 of gate, which grows the core to 222.8 x 255.1 um (56,838 um2 against
+52,756). The
+pair keeps 50.7 mV over VDSAT at fast and 38.9 mV at ff, 105 C, 1.32 V with
+high-resistance rppd (49.8 and 38.1 mV before). More area would leave too little gain
+margin for the larger source units that the mismatch budget asks on VG.
+
+After the change (``signoff sim signoff/iliref.toml noise loop psrr function codes
+--corner tt,slow,fast -j 2``, extracted core, ``signoff run signoff/iliref_core.toml``
+SIGNOFF PASS):
+
+======  ==========  ============  ==========  ==========  ===========  ==========  =========
+corner  noise       noise         phase       gain        psrr at      VREF at     cover
+        0.1-10 Hz   10 Hz-100kHz  margin      margin      10 kHz       code 16     (mV)
+        (uV rms)    (uV rms)      (deg)       (dB)        (dB)         (mV)
+======  ==========  ============  ==========  ==========  ===========  ==========  =========
+tt      87.9        301           55.6        13.2        54.8         425.36      40.25
+slow    88.9        299           54.2        12.9        50.1         454.65      10.82
+fast    89.0        308           57.2        13.2        58.3         388.47      14.50
+======  ==========  ============  ==========  ==========  ===========  ==========  =========
+
+The drift bench at tt gives 78.5 ppm/C (78.4 before), the start-up bench 21.3 uA at tt
+and a settling time of 11.1, 13.4 and 10.9 us at tt, slow and fast. ``make
+noise-breakdown`` now puts each side of the pair at 23.0 uV rms (6.8%) and leaves the
+other groups as they were.
+
+The pair alone cannot reach 75 uV rms: without any pair noise the tt total would still be
+81.7 uV. At tt the row needs 2,109 of the remaining 7,734 uV2 taken out, and at fast
+2,293 of 7,918. What remains, in uV2 at tt: D1 1,857, the four full source units 3,103
+(XSA 1,122, XSB1 and XSB2 733 each, XSR 515), the op-amp's loads 1,126 and sinks 411,
+the pair 1,056. D1 alone cannot give enough. Halving the power of the source units and
+of the op-amp's loads and sinks (about twice their gate area at the same gm/I) gives
+73.6 uV at tt and about 74.4 uV at fast. Source units at 2.9 times their area alone
+give about 75.5 uV at tt, and with the loads at twice their area 71.6 uV. The DTMOST
+array was left as it is.
+
 Design failures
 ---------------
 
@@ -780,3 +838,17 @@ Fault builds colliding in the temporary folder
   passed). Cause: the library writes and removes that fixed file name in the temporary
   folder as it loads. Fix: ``make layout`` runs KLayout with a temporary folder inside
   its own tree's build/.
+
+Per-device noise integrals that do not add up
+  ngspice's integrated noise per device, for the kit's OSDI devices, came to a root sum
+  of squares of 34 mV against a total of 93.5 uV at tt. The per-device spectra are correct: their
+  squares add up to the total's square at every point. Fix: ``iliref/noise_breakdown.py``
+  integrates the spectra itself and checks both sums.
+
+Wide input pair
+  Doubling the pair's width at l=7.5u took 8.5 uV off the low-band noise at tt but left
+  the pair 20 mV over VDSAT at fast and 8.5 mV at ff, 105 C, 1.32 V with high-resistance
+  rppd, because the lower current density lowers VSG and with it the pair's VSD. Three
+  times the width gave VREF near 0.7 V at the end of the AC benches' 100 us power-up at tt
+  and slow, while the function bench still read 425.3 mV at 200 us; the cause was not
+  pursued. Fix: W and L scaled together, 600 um2 a side.
