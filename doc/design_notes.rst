@@ -133,7 +133,7 @@ code is the remaining cure.
 Op-amp
 ------
 
-The first stage is the PMOS pair in the drawn core (300 um2 a side, 1 uA each from a 2 uA
+The first stage is the PMOS pair in the drawn core (600 um2 a side, 1 uA each from a 2 uA
 tail) folded into NMOS sinks of 1.5 uA through NMOS cascodes, ending on a PMOS mirror of
 0.5 uA a side. The second stage is a PMOS common-source device of five bias units from
 VDD with a cascoded 5 uA NMOS sink, and a 3.5 pF MIM capacitor with a 30 kOhm zero resistor
@@ -218,7 +218,7 @@ driver from ``cells/iliref_ladders.sp``, so a regenerated ladder netlist is draw
 The devices sit in tiers, each with a channel of Metal2 tracks above and below it. Every
 device terminal goes up or down to its channel on a straight Metal3 strap, and nets that
 reach more than one channel, or are ports, meet on Metal3 verticals at the left edge, where
-the ports are labelled. The core is 210.1 um wide and 251.1 um tall (52,754 um2 in the
+the ports are labelled. The core is 222.8 um wide and 255.1 um tall (56,838 um2 in the
 last ``signoff run signoff/iliref_core.toml``).
 
 .. image:: iliref_core_layout.png
@@ -579,9 +579,8 @@ pair, a side                noise tt, fast  phase margin   gain margin    psrr a
 Each instance has two fingers. The first row's noise at slow and fast comes from the
 datasheet runs of the landed tree. We took 600 um2 a side. It costs 7.8 degrees of phase
 margin and 6.7 dB of gain margin at slow (5.7 dB at fast), 0.5 dB of rejection at slow,
-and 600 um2 of gate, which grows the core to 222.8 x 255.1 um (56,838 um2 against
-52,756). The
-pair keeps 50.7 mV over VDSAT at fast and 38.9 mV at ff, 105 C, 1.32 V with
+and 900 um2 more gate with the dummies, which grows the core to 222.8 x 255.1 um (56,838 um2 against
+52,754). The pair keeps 50.7 mV over VDSAT at fast and 38.9 mV at ff, 105 C, 1.32 V with
 high-resistance rppd (49.8 and 38.1 mV before). More area would leave too little gain
 margin for the larger source units that the mismatch budget asks on VG.
 
