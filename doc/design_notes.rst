@@ -579,9 +579,9 @@ pair, a side                noise tt, fast  phase margin   gain margin    psrr a
 Each instance has two fingers. The first row's noise at slow and fast comes from the
 datasheet runs of the landed tree. We took 600 um2 a side. It costs 7.8 degrees of phase
 margin and 6.7 dB of gain margin at slow (5.7 dB at fast), 0.5 dB of rejection at slow,
-and 900 um2 more gate with the dummies, which grows the core to 222.8 x 255.1 um (56,838 um2 against
-52,754). The pair keeps 50.7 mV over VDSAT at fast and 38.9 mV at ff, 105 C, 1.32 V with
-high-resistance rppd (49.8 and 38.1 mV before). More area would leave too little gain
+and 900 um2 more gate with the dummies, which grows the core to 222.8 x 255.1 um
+(56,838 um2 against 52,754). The pair keeps 50.7 mV over VDSAT at fast and 38.9 mV at
+ff, 105 C, 1.32 V with high-resistance rppd (49.8 and 38.1 mV before). More area would leave too little gain
 margin for the larger source units that the mismatch budget asks on VG.
 
 After the change (``signoff sim signoff/iliref.toml noise loop psrr function codes
