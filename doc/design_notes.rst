@@ -133,7 +133,7 @@ code is the remaining cure.
 Op-amp
 ------
 
-The first stage is the PMOS pair in the drawn core (300 um2 a side, 1 uA each from a 2 uA
+The first stage is the PMOS pair in the drawn core (600 um2 a side, 1 uA each from a 2 uA
 tail) folded into NMOS sinks of 1.5 uA through NMOS cascodes, ending on a PMOS mirror of
 0.5 uA a side. The second stage is a PMOS common-source device of five bias units from
 VDD with a cascoded 5 uA NMOS sink, and a 3.5 pF MIM capacitor with a 30 kOhm zero resistor
@@ -269,7 +269,7 @@ driver from ``cells/iliref_ladders.sp``, so a regenerated ladder netlist is draw
 The devices sit in tiers, each with a channel of Metal2 tracks above and below it. Every
 device terminal goes up or down to its channel on a straight Metal3 strap, and nets that
 reach more than one channel, or are ports, meet on Metal3 verticals at the left edge, where
-the ports are labelled. The core is 210.1 um wide and 251.1 um tall (52,754 um2 in the
+the ports are labelled. The core is 222.8 um wide and 255.1 um tall (56,838 um2 in the
 last ``signoff run signoff/iliref_core.toml``).
 
 .. image:: iliref_core_layout.png
@@ -654,6 +654,107 @@ transistors, whose ten fast samples (Drift records) had 1 over 100 with a mean o
 93.1 ppm/C. The sigmas (6.0, 7.5 and 8.9 ppm/C) are close to the transistor samples'
 (10.0, 11.1 and 8.7).
 
+Noise
+-----
+
+The noise bench (``benches/noise.sp``) runs ``.noise`` on the whole macro at code 16 with
+1 pF on VREF, on the Sparse solver because ngspice's KLU has no noise analysis. It prints
+the output noise integrated from 0.1 to 10 Hz, which the noise row holds to 75 uV rms at
+every corner (50 uV rms as its stretch row), and from 10 Hz to 100 kHz for the datasheet.
+A lone rppd element in the same deck is held to its 4kTR within 5% (row noise_rppd), so
+the resistors' noise is known to be in the figures.
+
+``make noise-breakdown`` runs the same bench at tt with ``--at breakdown=1``. The low band
+then also writes the spectrum of every device, and ``iliref/noise_breakdown.py`` sorts
+them into groups, integrates each group's power over 0.1 to 10 Hz and fails unless the
+squares of the device spectra add up to the total's square at every point and the groups'
+sum agrees with the printed figure within 1%. Note that ngspice's own per-device
+integrals do not add up here: in a trial run at tt their root sum of squares came to
+34 mV against the total's 93.5 uV, so the script integrates the spectra itself. Core devices are
+grouped by their nets in the run's netlist, since the extraction renames them.
+
+The breakdown of the landed tree (``make noise-breakdown``, extracted core, tt, 93.53 uV
+rms printed and summed):
+
+==========================  ==========  =====
+group                       uV rms      share
+==========================  ==========  =====
+input pair, A side          32.4        12.0%
+input pair, B side          32.4        12.0%
+D1                          43.1        21.2%
+D2 array                    11.7        1.6%
+D3 fingers                  5.5         0.3%
+source unit A (XSA)         33.5        12.8%
+source unit B1 (XSB1)       27.1        8.4%
+source unit B2 (XSB2)       27.1        8.4%
+source unit VREF (XSR)      22.7        5.9%
+half unit C (XSC)           2.8         0.1%
+op-amp loads                33.3        12.6%
+op-amp sinks                20.1        4.6%
+every other group           2.2         0.1%
+==========================  ==========  =====
+
+Flicker noise sets every large share. The pair, D1, the four full source units and the
+op-amp's loads and sinks carry 97.9% of the power. Reaching 75 uV rms means taking 35.7%
+of the power out (3,123 of 8,748 uV2), more than the pair's whole 24%.
+
+The pair's share falls with its gate area, and the area loads A and B. We scaled W and L
+of the pair together, so its current density, VSG and margin over VDSAT stay put. Making
+it wider alone gave more (85.0 uV at tt for twice the area, because the higher gm also
+divides the loads' and sinks' noise referred to the input) but dropped the pair's margin
+at fast from 49.8 to 19.8 mV and to 8.5 mV at ff, 105 C, 1.32 V with high-resistance
+rppd (scratch runs of the margin deck on the pair alone, schematic, not kept). Three
+times the width lost the operating point of the AC benches at tt and slow. The scaled
+variants, each drawn and extracted (``signoff sim signoff/iliref.toml noise loop psrr
+--corner tt,slow,fast -j 2``, scratch runs):
+
+==========================  ==============  =============  =============  =============  ============
+pair, a side                noise tt, fast  phase margin   gain margin    psrr at 10     core (um)
+                            (uV rms)        slow (deg)     slow, fast     kHz, slow
+                                                           (dB)           (dB)
+==========================  ==============  =============  =============  =============  ============
+300 um2 (w=20u, l=7.5u)     93.5, 95.7      62.0           19.7, 18.9     50.6           210.1 x 251.1
+450 um2 (w=24.5u, l=9.2u)   89.8, 91.2      58.0           15.4, 15.4     50.4           210.1 x 253.4
+600 um2 (w=28u, l=10.7u)    87.9, 89.0      54.2           12.9, 13.2     50.1           222.8 x 255.1
+==========================  ==============  =============  =============  =============  ============
+
+Each instance has two fingers. The first row's noise at slow and fast comes from the
+datasheet runs of the landed tree. We took 600 um2 a side. It costs 7.8 degrees of phase
+margin and 6.7 dB of gain margin at slow (5.7 dB at fast), 0.5 dB of rejection at slow,
+and 900 um2 more gate with the dummies, which grows the core to 222.8 x 255.1 um
+(56,838 um2 against 52,754). The pair keeps 50.7 mV over VDSAT at fast and 38.9 mV at
+ff, 105 C, 1.32 V with high-resistance rppd (49.8 and 38.1 mV before). More area would leave too little gain
+margin for the larger source units that the mismatch budget asks on VG.
+
+After the change (``signoff sim signoff/iliref.toml noise loop psrr function codes
+--corner tt,slow,fast -j 2``, extracted core, ``signoff run signoff/iliref_core.toml``
+SIGNOFF PASS):
+
+======  ==========  ============  ==========  ==========  ===========  ==========  =========
+corner  noise       noise         phase       gain        psrr at      VREF at     cover
+        0.1-10 Hz   10 Hz-100kHz  margin      margin      10 kHz       code 16     (mV)
+        (uV rms)    (uV rms)      (deg)       (dB)        (dB)         (mV)
+======  ==========  ============  ==========  ==========  ===========  ==========  =========
+tt      87.9        301           55.6        13.2        54.8         425.36      40.25
+slow    88.9        299           54.2        12.9        50.1         454.65      10.82
+fast    89.0        308           57.2        13.2        58.3         388.47      14.50
+======  ==========  ============  ==========  ==========  ===========  ==========  =========
+
+The drift bench at tt gives 78.5 ppm/C (78.4 before), the start-up bench 21.3 uA at tt
+and a settling time of 11.1, 13.4 and 10.9 us at tt, slow and fast. ``make
+noise-breakdown`` now puts each side of the pair at 23.0 uV rms (6.8%) and leaves the
+other groups as they were.
+
+The pair alone cannot reach 75 uV rms: without any pair noise the tt total would still be
+81.7 uV. At tt the row needs 2,109 of the remaining 7,734 uV2 taken out, and at fast
+2,293 of 7,918. What remains, in uV2 at tt: D1 1,857, the four full source units 3,103
+(XSA 1,122, XSB1 and XSB2 733 each, XSR 515), the op-amp's loads 1,126 and sinks 411,
+the pair 1,056. D1 alone cannot give enough. Halving the power of the source units and
+of the op-amp's loads and sinks (about twice their gate area at the same gm/I) gives
+73.6 uV at tt and about 74.4 uV at fast. Source units at 2.9 times their area alone
+give about 75.5 uV at tt, and with the loads at twice their area 71.6 uV. The DTMOST
+array was left as it is.
+
 Design failures
 ---------------
 
@@ -878,3 +979,17 @@ Fault builds colliding in the temporary folder
   passed). Cause: the library writes and removes that fixed file name in the temporary
   folder as it loads. Fix: ``make layout`` runs KLayout with a temporary folder inside
   its own tree's build/.
+
+Per-device noise integrals that do not add up
+  ngspice's integrated noise per device, for the kit's OSDI devices, came to a root sum
+  of squares of 34 mV against a total of 93.5 uV at tt. The per-device spectra are correct: their
+  squares add up to the total's square at every point. Fix: ``iliref/noise_breakdown.py``
+  integrates the spectra itself and checks both sums.
+
+Wide input pair
+  Doubling the pair's width at l=7.5u took 8.5 uV off the low-band noise at tt but left
+  the pair 20 mV over VDSAT at fast and 8.5 mV at ff, 105 C, 1.32 V with high-resistance
+  rppd, because the lower current density lowers VSG and with it the pair's VSD. Three
+  times the width gave VREF near 0.7 V at the end of the AC benches' 100 us power-up at tt
+  and slow, while the function bench still read 425.3 mV at 200 us; the cause was not
+  pursued. Fix: W and L scaled together, 600 um2 a side.
