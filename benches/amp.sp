@@ -8,12 +8,12 @@ Iliref op-amp: open loop on its own bias, with the core's input pair and the mir
 * INPUT PAIR
 * Same device lines as the pair drawn in the core
 .subckt input_pair A B TAIL DP DN
-XPB_1 DP B TAIL TAIL sg13_lv_pmos w=20u l=7.5u ng=2
-XPB_2 DP B TAIL TAIL sg13_lv_pmos w=20u l=7.5u ng=2
-XPA_1 DN A TAIL TAIL sg13_lv_pmos w=20u l=7.5u ng=2
-XPA_2 DN A TAIL TAIL sg13_lv_pmos w=20u l=7.5u ng=2
-XPD_1 TAIL TAIL TAIL TAIL sg13_lv_pmos w=20u l=7.5u ng=2
-XPD_2 TAIL TAIL TAIL TAIL sg13_lv_pmos w=20u l=7.5u ng=2
+XPB_1 DP B TAIL TAIL sg13_lv_pmos w=28u l=10.7u ng=2
+XPB_2 DP B TAIL TAIL sg13_lv_pmos w=28u l=10.7u ng=2
+XPA_1 DN A TAIL TAIL sg13_lv_pmos w=28u l=10.7u ng=2
+XPA_2 DN A TAIL TAIL sg13_lv_pmos w=28u l=10.7u ng=2
+XPD_1 TAIL TAIL TAIL TAIL sg13_lv_pmos w=28u l=10.7u ng=2
+XPD_2 TAIL TAIL TAIL TAIL sg13_lv_pmos w=28u l=10.7u ng=2
 .ends input_pair
 
 * SUPPLY

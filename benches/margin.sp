@@ -24,11 +24,11 @@ rt0 t0 0 1k
 epa_g pa_g 0 xdut.a 0 1
 epa_s pa_s 0 xdut.tail 0 1
 epa_d pa_d 0 xdut.dn 0 1
-xpa pa_d pa_g pa_s pa_s sg13_lv_pmos w=20u l=7.5u ng=2
+xpa pa_d pa_g pa_s pa_s sg13_lv_pmos w=28u l=10.7u ng=2
 epb_g pb_g 0 xdut.b 0 1
 epb_s pb_s 0 xdut.tail 0 1
 epb_d pb_d 0 xdut.dp 0 1
-xpb pb_d pb_g pb_s pb_s sg13_lv_pmos w=20u l=7.5u ng=2
+xpb pb_d pb_g pb_s pb_s sg13_lv_pmos w=28u l=10.7u ng=2
 
 .options method=gear reltol=1e-4
 .control
