@@ -29,6 +29,7 @@ GROUPS = [
     "half unit C (XSC)",
     "source unit VREF (XSR)",
     "source cascodes",
+    "source degeneration",
     "op-amp sinks",
     "op-amp sink resistors",
     "op-amp loads",
@@ -65,6 +66,8 @@ MIRROR = {
     "xsc": "half unit C (XSC)", "xsr": "source unit VREF (XSR)",
     "xca": "source cascodes", "xcb1": "source cascodes", "xcb2": "source cascodes",
     "xcc": "source cascodes", "xcr": "source cascodes",
+    "xra": "source degeneration", "xrb1": "source degeneration", "xrb2": "source degeneration",
+    "xrc": "source degeneration", "xrr": "source degeneration",
 }
 RESISTORS = [
     (re.compile(r"xrout_"), "ROUT"),
