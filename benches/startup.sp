@@ -55,8 +55,10 @@ echo "bias_settle_us = $&bias_settle_us"
 * Peak of the output over its end value, and when the peak is reached
 let vpeak = vecmax(v(vref))
 let overshoot_mv = 1000 * (vpeak - vend)
+let overshoot_pct = 100 * (vpeak - vend) / vend
 let peak_us = 1e6 * vecmax(time * (v(vref) ge vpeak))
 echo "overshoot_mv = $&overshoot_mv"
+echo "overshoot_pct = $&overshoot_pct"
 echo "peak_us = $&peak_us"
 
 * WAVEFORMS

@@ -30,8 +30,11 @@ XNCR XN VCN VSS VSS sg13_lv_nmos w=0.25u l=10u ng=1      ; triode drop of 0.15 t
 * START-UP
 * XC holds XH low through the ramp, so XS feeds the NMOS diode until the bias copy XH1 has charged
 * XH to VDD. Nothing flows once XH is up. XL lets XH fall again if the bias ever stops.
+* XH1 must charge XC well faster than the supply ramps. A copy of 30 nA barely kept up with
+* a 10 us ramp at slow, so XS fed VBN to the end of the ramp and every bias copy ran at
+* about 2.4 times its current, which let the second-stage sink pull VG down.
 XS VBN XH VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1          ; kick of a few uA into the NMOS diode
-XH1 XH VBP VDD VDD sg13_lv_pmos w=0.5u l=4u ng=1         ; bias copy near 30 nA charges XC in a few us
+XH1 XH VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1           ; half a PMOS bias unit, 0.25 uA charges XC at about 1 V/us
 XC XH VSS cap_cmim w=12u l=12u                           ; 0.2 pF
 XL XH VSS VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1         ; off-state leak only
 .ends iliref_bias

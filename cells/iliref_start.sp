@@ -23,22 +23,43 @@ XMA STUCK CD VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 * gates the kick.
 XLP RUN VBP VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1     ; about 0.1 uA pull-up, drawn only while stuck
 XLN RUN STUCK VSS VSS sg13_lv_nmos w=1u l=1u ng=1     ; uA at 0.45 V at slow, 15 nA of leakage at fast
-XIP KICK RUN VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1  ; static inverter, rail-to-rail input
-XIN KICK RUN VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
+
+* SUPPLY DETECTOR
+* Below about 0.7 V the op-amp's second stage cannot lift VG against its own sink, and
+* the core would follow the supply ramp. XQP, at full VSG, outruns the sink XQN only above
+* that supply. Its threshold and overdrive move in opposite directions between ss at -40 C
+* and ff at 105 C, so the release lands within 0.69 to 0.71 V at all three corners.
+XQP SUP VSS VDD VDD sg13_lv_pmos w=0.15u l=20u ng=1   ; long and narrow, so it runs in strong inversion at 30 nA
+XQN SUP VBN VSS VSS sg13_lv_nmos w=1u l=8u ng=1       ; 1/16 of an NMOS bias unit, about 30 nA
+XQF SUP HOLD VDD VDD sg13_lv_pmos w=0.15u l=20u ng=1  ; hysteresis, and SUP well clear of the inverter once released
+XHP HOLD SUP VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1
+XHN HOLD SUP VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
+XBP HOLDB HOLD VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1
+XBN HOLDB HOLD VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
+
+* HOLD
+* While HOLD is high VG is held at VDD and the core carries nothing, and the op-amp is
+* held on the same side by drawing from DP, so OUT1 sits low and VG does not fall when
+* the hold ends. The kick waits for the end of the hold.
+XHS VG HOLDB VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1    ; short, to hold VG against the second-stage sink
+XKP1 KP RUN VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1   ; KICK = not (RUN or HOLD)
+XKP2 KICK HOLD KP VDD sg13_lv_pmos w=0.5u l=0.5u ng=1
+XKN1 KICK RUN VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
+XKN2 KICK HOLD VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
 
 * KICK
-* While stuck, current is drawn from the op-amp's folding node DN. It is more than the
-* pair's tail can return, so the mirror's diode side carries it, OUT1 rises, the second
-* stage lets go and its sink pulls VG down. The kick acts through the op-amp rather than
-* against it, so nothing winds up, and it ends with the core carrying too much current,
-* away from the stuck state. Drawing from DN, never pushing into DP, keeps the pair's
-* drains below its tail, so the kick also holds in a DC operating point.
-XIB DN VBN IB VSS sg13_lv_nmos w=24u l=2u ng=6       ; six NMOS bias units, 3 uA
+* While stuck, 0.25 uA is drawn from the op-amp's folding node DN. The pair can return
+* that much, so the kick acts as an input offset of a few mV that moves the core off its
+* zero-current state at the rate of the Miller capacitor, and the op-amp never leaves its
+* linear range. A kick larger than the tail drove VG to VSS, and the core overshot by up
+* to 0.54 V before the op-amp recovered. Drawing from DN, never pushing into DP, keeps
+* the pair's drains below its tail, so the kick also holds in a DC operating point.
+XIB DN VBN IB VSS sg13_lv_nmos w=2u l=2u ng=1        ; half an NMOS bias unit, 0.25 uA
 XIS IB KICK VSS VSS sg13_lv_nmos w=2u l=2u ng=1       ; switch under the source
 
-* KICK DUMMY
-* An off switch still leaks several nA at fast and 105 C, which would read as op-amp
-* offset. The same path, never switched on, draws the same leakage from DP.
-XIBD DP VBN IBD VSS sg13_lv_nmos w=24u l=2u ng=6
-XISD IBD VSS VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+* HOLD ON DP
+* The same path on DP draws during the hold. Once running both switches are off, so
+* their leakage, several nA at fast and 105 C, cancels rather than reading as op-amp offset.
+XIBD DP VBN IBD VSS sg13_lv_nmos w=2u l=2u ng=1
+XISD IBD HOLD VSS VSS sg13_lv_nmos w=2u l=2u ng=1
 .ends iliref_start
