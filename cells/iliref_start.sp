@@ -12,7 +12,7 @@ XOFF DS VBP VDD VDD sg13_lv_pmos w=0.15u l=8u ng=1    ; about 5 nA from the bias
 
 * COMPARATOR
 * STUCK rises toward CT while A is below DS and falls to VSS once A is above it
-XCT CT VBP VDD VDD sg13_lv_pmos w=0.3u l=2u ng=1      ; tail, about 40 nA
+XCT CT VBP VDD VDD sg13_lv_pmos w=1u l=2u ng=1        ; tail, about 0.13 uA, quick enough to end the kick before the core overshoots
 XCD CD DS CT CT sg13_lv_pmos w=2u l=2u ng=1           ; 4 um2 a side, offset a few mV, well under the margin
 XCA STUCK A CT CT sg13_lv_pmos w=2u l=2u ng=1
 XMD CD CD VSS VSS sg13_lv_nmos w=1u l=4u ng=1         ; mirror load, long for matching
@@ -25,13 +25,15 @@ XLP RUN VBP VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1     ; about 0.1 uA pull-up, dr
 XLN RUN STUCK VSS VSS sg13_lv_nmos w=1u l=1u ng=1     ; uA at 0.45 V at slow, 15 nA of leakage at fast
 
 * SUPPLY DETECTOR
-* Below about 0.7 V the op-amp's second stage cannot lift VG against its own sink, and
-* the core would follow the supply ramp. XQP, at full VSG, outruns the sink XQN only above
-* that supply. Its threshold and overdrive move in opposite directions between ss at -40 C
-* and ff at 105 C, so the release lands within 0.69 to 0.71 V at all three corners.
-XQP SUP VSS VDD VDD sg13_lv_pmos w=0.15u l=20u ng=1   ; long and narrow, so it runs in strong inversion at 30 nA
+* Until the supply is high enough for the op-amp, its second stage cannot lift VG against
+* its own sink, and the core follows the ramp. SUP rises once XQD and XQP together outrun
+* the sink XQN. XQD adds most where the op-amp needs most room (ss at -40 C) and XQP's
+* overdrive most at ff and 105 C, so the hold ends near 0.87 V at slow, 0.68 V at tt and
+* 0.56 V at fast.
+XQD QS VDD VDD VSS sg13_lv_nmos w=40u l=1u ng=1       ; wide, weak inversion
+XQP SUP VSS QS VDD sg13_lv_pmos w=0.3u l=20u ng=1     ; long and narrow, so it runs with some overdrive at 30 nA
 XQN SUP VBN VSS VSS sg13_lv_nmos w=1u l=8u ng=1       ; 1/16 of an NMOS bias unit, about 30 nA
-XQF SUP HOLD VDD VDD sg13_lv_pmos w=0.15u l=20u ng=1  ; hysteresis, and SUP well clear of the inverter once released
+XQF SUP HOLD QS VDD sg13_lv_pmos w=0.3u l=20u ng=1    ; hysteresis, and SUP well clear of the inverter once released
 XHP HOLD SUP VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1
 XHN HOLD SUP VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
 XBP HOLDB HOLD VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1
