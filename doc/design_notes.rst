@@ -185,10 +185,64 @@ The core has a second state besides its operating point: both diodes off, A and 
 the same low voltage by R1 and R2, and no error at the op-amp. A comparator in
 ``iliref_start`` compares A with DS, a DTMOST finger fed by 1/80 of a source unit. In the
 running core A sits tens of mV above DS (63 mV at fast and 105 C); with the diodes off A
-lies far below it. While A is below DS, 3 uA is drawn from the op-amp's folding node DN.
-The pair cannot return that much, so the mirror's diode side carries it, OUT1 rises, the
-second stage lets go and its sink pulls VG down until the diodes conduct. An identical
-path that is never switched on hangs on DP, so the off switch's leakage cancels.
+lies far below it. While A is below DS, 0.25 uA is drawn from the op-amp's folding node DN.
+The pair can return that much, so the kick acts as an input offset of several mV and the
+op-amp integrates VG down on its Miller capacitor until the diodes conduct. An identical
+path hangs on DP, so the leakage of the two off switches cancels in the running state.
+
+Below a supply of about 0.6 to 0.9 V, depending on the corner, the op-amp cannot regulate:
+its pair has no room above A, and its second stage cannot lift VG against its own sink.
+A supply detector (XQD and XQP against a 30 nA copy of the bias) holds the core off until
+then. While it holds, VG is tied to VDD and the path on DP draws its 0.25 uA, so OUT1 sits
+low and VG does not fall when the hold ends. The kick waits for the end of the hold.
+
+Start-up overshoot
+~~~~~~~~~~~~~~~~~~
+
+The former start-up drew 3 uA from DN, more than the pair's 2 uA tail. During the 10 us
+supply ramp it drove VG to VSS, and it went on for 0.4 us at tt and 1.4 us at slow after
+A had crossed DS, because the comparator's 40 nA tail made it slow. With the op-amp out of
+its range, VG stayed low until the supply was high enough for the pair, and VREF followed
+the ramp: at slow it reached 0.995 V at the end of the ramp. Two more causes showed once the kick was
+made small:
+
+- The bias start-up fed VBN through XS for the whole ramp at slow, since its 30 nA bias
+  copy XH1 barely kept up with the ramp on XC. Every bias copy ran about 2.4 times its
+  current, and the op-amp's second-stage sink held VG near VSS (13% overshoot at slow
+  with the kick removed). XH1 is now half a PMOS bias unit.
+- At fast the second stage alone cannot hold VG up below about 0.6 V, so even with no
+  kick the core followed the ramp to 16% over its settled value.
+
+The fix is the hold described above, the 0.25 uA kick, a comparator tail of about
+0.13 uA, and the faster end of the bias start-up. The startup bench now prints the peak as
+a percentage of the settled value (overshoot_pct), and the project row startup_overshoot
+holds it to 10% at every corner.
+
+Before and after, from ``signoff sim signoff/iliref.toml startup --corner tt,slow,fast``
+on the former and the present cells:
+
+======  =================  ================  ==============  ===================
+corner  overshoot, before  overshoot, after  startup (us)    bias_startup (us)
+======  =================  ================  ==============  ===================
+tt      205 mV, 48.1%      5.3 mV, 1.25%     10.95 -> 10.97  9.48 -> 9.50
+slow    541 mV, 118.9%     7.2 mV, 1.59%     12.76 -> 14.74  10.56 -> 13.36
+fast    79 mV, 20.4%       8.3 mV, 2.13%     10.84 -> 10.87  9.45 -> 9.50
+======  =================  ================  ==============  ===================
+
+At slow the hold ends at 8.3 us, and the core settles 2 us and the bias 2.8 us later than
+before, against the 100 us rows. The supply current at tt went from 21.32
+to 21.49 uA (comparator tail and detector). ``signoff sim signoff/iliref.toml startup dip
+loop line function margin --corner tt,slow,fast`` on the present cells met every row it
+judges: dip_recovery 3.29, 3.44 and 2.39 us, phase margin 62.1 degrees at slow, gain
+margin 19.0 dB at fast, line 0.116 mV at fast, sat_margin 66.9 mV at slow, and the same
+untrimmed VREF as before (425.36, 454.65 and 388.47 mV).
+
+Ten mismatch samples a corner (``signoff sim signoff/iliref.toml startup --corner slow
+--samples 10``, and the same at fast) all reached their operating point, with overshoot
+0.93 to 2.78% at slow and 1.69 to 2.80% at fast and start-up within 16.2 us. At the
+crossings (``signoff sim runs/crossings.toml startup --corner ff_hot_low,ss_bcs,ff_wcs``)
+the overshoot was 2.90% (11.3 mV), 3.78% (17.5 mV) and 2.29% (8.6 mV), with start-up
+within 14.0 us. TRIM_SENTENCE
 
 Ports that differ from the plan
 -------------------------------
@@ -200,8 +254,8 @@ iliref_core    VDD VSS A B C K2 LP L1 L2 TAIL DP DN TRIM0..4   C, the anode of t
 iliref_mirror  VDD VG VCP A B C VREF                           half a source unit into C
 iliref_res     A B C K2 L1 L2 LP VREF VSS                      R3 and R3/2 into C
 iliref_amp     VDD VSS VBP VBN VCN TAIL DP DN VG               no VCP, since the first stage has no PMOS cascodes
-iliref_start   VDD VSS VG A VBP VBN DP DN                      bias for the comparator and the kick, and the
-                                                               folding nodes the kick and its dummy act on
+iliref_start   VDD VSS VG A VBP VBN DP DN                      bias for the comparator, detector and kick, and
+                                                               the folding nodes the kick and the hold act on
 =============  ==============================================  ===============================================
 
 The trim ladders are their own schematic cell, ``iliref_ladders``, drawn inside the core.
@@ -521,6 +575,35 @@ Stuck states of the first start-up
   the replica current just above its threshold and the core between its two states. Fix: compare node
   A itself against a DTMOST finger carrying a known fraction of the source current, so
   the decision is made on the diode voltage the core must reach.
+
+Start-up overshoot with a smaller kick
+  Scratch decks (not kept), built from the startup bench with the start-up and bias cells
+  replaced, showed that a smaller kick alone does not bound the overshoot: with 0.5 uA
+  VREF still peaked 17% over its settled value at slow and 18% at fast, and with no kick
+  at all 13% at slow and 16% at fast. The causes were the bias start-up feeding VBN to the
+  end of the ramp and the op-amp's second stage losing VG to its sink below about 0.6 V.
+  With no kick the core also sat at 0.165 V for 45 us at slow before it left the zero
+  state, so the kick stays. Fix: the hold, and XH1 at half a PMOS bias unit.
+
+Traps under a weak kick
+  A kick smaller than the pair can return leaves a second balance below the operating
+  point, where the core's own error between A and B cancels the kick. If the comparator
+  has not flipped there, the core stays with the kick on. A 60 nA kick held VREF at
+  354 mV at slow, and the 0.25 uA kick with DS lowered by a four times larger XDS held it
+  at 289 mV at ss with low-resistance rppd, in both cases with A 22 to 27 mV above DS and
+  the comparator's output in mid-range. Fix: DS at its former density, the 0.25 uA kick,
+  and a comparator tail of 0.13 uA instead of 40 nA. No run since has stopped short of
+  its operating point, but no margin to such a trap has been measured.
+
+Hold released too early
+  A first detector, one long PMOS against the 30 nA sink, released at 0.69 to 0.71 V at
+  every corner. One of ten mismatch samples at slow then overshot by 14.1%: at 0.7 V its
+  first stage did not work yet (DP and DN near 0.54 V, OUT1 high through the hold although
+  DP was drawn), and VG fell as soon as the hold ended. An NMOS diode of w=4u in series
+  with the long PMOS released at 0.99 V at slow, and a stack of two diode-connected
+  devices never released at 1.05 V. Fix: the wide NMOS diode XQD in series with the long PMOS, which releases at
+  0.87 V at slow and 0.56 V at fast. Before the path on DP was switched with the hold, the
+  release let VG fall at the rate of the second-stage sink, 8.4% at slow.
 
 Relaxation oscillation of the VG pull-down
   The second start-up pulled VG down through an NMOS switch of about 70 uA. In the trim
