@@ -242,7 +242,9 @@ Ten mismatch samples a corner (``signoff sim signoff/iliref.toml startup --corne
 0.93 to 2.78% at slow and 1.69 to 2.80% at fast and start-up within 16.2 us. At the
 crossings (``signoff sim runs/crossings.toml startup --corner ff_hot_low,ss_bcs,ff_wcs``)
 the overshoot was 2.90% (11.3 mV), 3.78% (17.5 mV) and 2.29% (8.6 mV), with start-up
-within 14.0 us. TRIM_SENTENCE
+within 14.0 us. The 40 trimmed samples of the mismatch_yield row (``signoff sim
+signoff/iliref.toml trim --corner slow --samples 40``) all landed, with codes 25 to 30 and
+errors of -1.37 to +1.35 mV.
 
 Ports that differ from the plan
 -------------------------------
