@@ -51,9 +51,9 @@ XKN2 KICK HOLD VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
 
 * KICK
 * While stuck, 0.25 uA is drawn from the op-amp's folding node DN. The pair can return
-* that much, so the kick acts as an input offset of a few mV that moves the core off its
-* zero-current state at the rate of the Miller capacitor, and the op-amp never leaves its
-* linear range. A kick larger than the tail drove VG to VSS, and the core overshot by up
+* that much, so the kick acts as an input offset of several mV that moves the core off its
+* zero-current state at the rate of the Miller capacitor, instead of driving the op-amp to
+* its rails. A kick larger than the tail drove VG to VSS, and the core overshot by up
 * to 0.54 V before the op-amp recovered. Drawing from DN, never pushing into DP, keeps
 * the pair's drains below its tail, so the kick also holds in a DC operating point.
 XIB DN VBN IB VSS sg13_lv_nmos w=2u l=2u ng=1        ; half an NMOS bias unit, 0.25 uA
