@@ -96,9 +96,15 @@ attribution:
 	done
 	$(PYTHON) -m iliref.attribution build/records/attribution | tee build/records/attribution.txt
 
+# signoff sim exits with 1 when a row misses, which the crossings record lists, so only a
+# higher status stops the target.
 crossings:
-	signoff sim runs/crossings.toml function codes startup loop --corner ff_hot_low,ss_bcs,ff_wcs -j 4 --out build/records/crossings
-	signoff sim runs/crossings.toml ladder diode --corner ss_hot_bcs,ff_hot_low,ss_bcs,ff_wcs -j 4 --out build/records/crossings_ladder
+	signoff sim runs/crossings.toml function codes startup loop margin noise --corner ff_hot_low,ss_bcs,ff_wcs -j 4 \
+	  --out build/records/crossings; [ $$? -le 1 ]
+	signoff sim runs/crossings.toml ladder diode --corner ss_hot_bcs,ff_hot_low,ss_bcs,ff_wcs -j 4 \
+	  --out build/records/crossings_ladder; [ $$? -le 1 ]
+	signoff sim runs/crossings.toml drift --corner ss_bcs,ff_wcs --samples 0 -j 2 \
+	  --out build/records/crossings_drift; [ $$? -le 1 ]
 
 # Output noise from 0.1 to 10 Hz at tt split by device group. signoff sim exits with 1 while
 # the noise rows miss, so only a higher status stops the target.

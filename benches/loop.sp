@@ -34,6 +34,8 @@ iinj 0 vg dc 0 ac 0
 + ns_xbias_xh=0 ns_xmirror_sa=0 ns_xmirror_sb1=0 ns_xmirror_sb2=0 ns_xmirror_sc=0
 + ns_xmirror_sr=0 ns_xstart_cd=0 ns_xstart_ct=0 ns_xstart_ds=0 ns_xstart_ib=0
 + ns_xstart_ibd=0 ns_xstart_kick=0 ns_xstart_run=0 ns_xstart_stuck=0
++ ns_er=0 ns_xmirror_ea=0 ns_xmirror_eb1=0 ns_xmirror_eb2=0 ns_xmirror_ec=0 ns_xbias_xd=0
++ ns_xstart_qs=0 ns_xstart_sup=0 ns_xstart_hold=0 ns_xstart_holdb=0 ns_xstart_kp=0
 .nodeset v(vref)={ns_vref} v(a)={ns_a} v(b)={ns_b} v(c)={ns_c} v(k2)={ns_k2}
 + v(tail)={ns_tail} v(dp)={ns_dp} v(dn)={ns_dn} v(vg)={ns_vg} v(vga)={ns_vga}
 + v(vbp)={ns_vbp} v(vbn)={ns_vbn} v(vcp)={ns_vcp} v(vcn)={ns_vcn}
@@ -47,6 +49,12 @@ iinj 0 vg dc 0 ac 0
 + v(xstart.ib)={ns_xstart_ib} v(xstart.ibd)={ns_xstart_ibd}
 + v(xstart.kick)={ns_xstart_kick} v(xstart.run)={ns_xstart_run}
 + v(xstart.stuck)={ns_xstart_stuck}
++ v(er)={ns_er} v(xmirror.ea)={ns_xmirror_ea}
++ v(xmirror.eb1)={ns_xmirror_eb1} v(xmirror.eb2)={ns_xmirror_eb2}
++ v(xmirror.ec)={ns_xmirror_ec} v(xbias.xd)={ns_xbias_xd}
++ v(xstart.qs)={ns_xstart_qs} v(xstart.sup)={ns_xstart_sup}
++ v(xstart.hold)={ns_xstart_hold} v(xstart.holdb)={ns_xstart_holdb}
++ v(xstart.kp)={ns_xstart_kp}
 
 .options method=gear reltol=1e-4
 .control
@@ -77,6 +85,10 @@ set nets = ( $nets xmirror.sb1 xmirror.sb2 xmirror.sc xmirror.sr xstart.cd xstar
 set seeds = ( $seeds ns_xmirror_sb1 ns_xmirror_sb2 ns_xmirror_sc ns_xmirror_sr ns_xstart_cd ns_xstart_ct )
 set nets = ( $nets xstart.ds xstart.ib xstart.ibd xstart.kick xstart.run xstart.stuck )
 set seeds = ( $seeds ns_xstart_ds ns_xstart_ib ns_xstart_ibd ns_xstart_kick ns_xstart_run ns_xstart_stuck )
+set nets = ( $nets er xmirror.ea xmirror.eb1 xmirror.eb2 xmirror.ec xbias.xd )
+set seeds = ( $seeds ns_er ns_xmirror_ea ns_xmirror_eb1 ns_xmirror_eb2 ns_xmirror_ec ns_xbias_xd )
+set nets = ( $nets xstart.qs xstart.sup xstart.hold xstart.holdb xstart.kp )
+set seeds = ( $seeds ns_xstart_qs ns_xstart_sup ns_xstart_hold ns_xstart_holdb ns_xstart_kp )
 let index = 1
 foreach net $nets
   set seed = $seeds[$&index]

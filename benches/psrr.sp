@@ -24,6 +24,8 @@ rt0 t0 0 1k
 + ns_xmirror_sa=0 ns_xmirror_sb1=0 ns_xmirror_sb2=0 ns_xmirror_sc=0 ns_xmirror_sr=0
 + ns_xstart_cd=0 ns_xstart_ct=0 ns_xstart_ds=0 ns_xstart_ib=0 ns_xstart_ibd=0
 + ns_xstart_kick=0 ns_xstart_run=0 ns_xstart_stuck=0
++ ns_er=0 ns_xmirror_ea=0 ns_xmirror_eb1=0 ns_xmirror_eb2=0 ns_xmirror_ec=0 ns_xbias_xd=0
++ ns_xstart_qs=0 ns_xstart_sup=0 ns_xstart_hold=0 ns_xstart_holdb=0 ns_xstart_kp=0
 .nodeset v(vref)={ns_vref} v(xdut.a)={ns_a} v(xdut.b)={ns_b} v(xdut.c)={ns_c}
 + v(xdut.k2)={ns_k2} v(xdut.tail)={ns_tail} v(xdut.dp)={ns_dp} v(xdut.dn)={ns_dn}
 + v(xdut.vg)={ns_vg} v(xdut.vbp)={ns_vbp} v(xdut.vbn)={ns_vbn}
@@ -39,6 +41,12 @@ rt0 t0 0 1k
 + v(xdut.xstart.ib)={ns_xstart_ib} v(xdut.xstart.ibd)={ns_xstart_ibd}
 + v(xdut.xstart.kick)={ns_xstart_kick} v(xdut.xstart.run)={ns_xstart_run}
 + v(xdut.xstart.stuck)={ns_xstart_stuck}
++ v(xdut.er)={ns_er} v(xdut.xmirror.ea)={ns_xmirror_ea}
++ v(xdut.xmirror.eb1)={ns_xmirror_eb1} v(xdut.xmirror.eb2)={ns_xmirror_eb2}
++ v(xdut.xmirror.ec)={ns_xmirror_ec} v(xdut.xbias.xd)={ns_xbias_xd}
++ v(xdut.xstart.qs)={ns_xstart_qs} v(xdut.xstart.sup)={ns_xstart_sup}
++ v(xdut.xstart.hold)={ns_xstart_hold} v(xdut.xstart.holdb)={ns_xstart_holdb}
++ v(xdut.xstart.kp)={ns_xstart_kp}
 
 .options method=gear reltol=1e-4
 .control
@@ -69,6 +77,10 @@ set nets = ( $nets xdut.xmirror.sb2 xdut.xmirror.sc xdut.xmirror.sr xdut.xstart.
 set seeds = ( $seeds ns_xmirror_sb2 ns_xmirror_sc ns_xmirror_sr ns_xstart_cd ns_xstart_ct ns_xstart_ds )
 set nets = ( $nets xdut.xstart.ib xdut.xstart.ibd xdut.xstart.kick xdut.xstart.run xdut.xstart.stuck )
 set seeds = ( $seeds ns_xstart_ib ns_xstart_ibd ns_xstart_kick ns_xstart_run ns_xstart_stuck )
+set nets = ( $nets xdut.er xdut.xmirror.ea xdut.xmirror.eb1 xdut.xmirror.eb2 xdut.xmirror.ec xdut.xbias.xd )
+set seeds = ( $seeds ns_er ns_xmirror_ea ns_xmirror_eb1 ns_xmirror_eb2 ns_xmirror_ec ns_xbias_xd )
+set nets = ( $nets xdut.xstart.qs xdut.xstart.sup xdut.xstart.hold xdut.xstart.holdb xdut.xstart.kp )
+set seeds = ( $seeds ns_xstart_qs ns_xstart_sup ns_xstart_hold ns_xstart_holdb ns_xstart_kp )
 let index = 1
 foreach net $nets
   set seed = $seeds[$&index]

@@ -36,6 +36,7 @@ XLN RUN STUCK VSS VSS sg13_lv_nmos w=1u l=1u ng=1     ; uA at 0.45 V at slow, 15
 XQD QS VDD VDD VSS sg13_lv_nmos w=40u l=1u ng=1       ; wide, weak inversion
 XQP SUP VSS QS VDD sg13_lv_pmos w=0.3u l=20u ng=1     ; long and narrow, so it runs with some overdrive at 30 nA
 XQN SUP VBN VSS VSS sg13_lv_nmos w=1u l=8u ng=1       ; 1/16 of an NMOS bias unit, about 30 nA
+XCS SUP VSS cap_cmim w=5.77u l=5.77u                   ; 50 fF: filters the detector, and without it the latch's edge stalled the solver at slow
 XQF SUP HOLD QS VDD sg13_lv_pmos w=0.3u l=20u ng=1    ; hysteresis, and SUP well clear of the inverter once released
 XHP HOLD SUP VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1
 XHN HOLD SUP VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
