@@ -22,9 +22,10 @@ def fit_at_corner(bench):
     The card is also left in the run folder for the records made from it."""
     dtmost = model_runs.run_dtmost(bench)
     resistors = model_runs.run_resistors(bench)
+    leakage = model_runs.run_leakage(bench)
     core = model_runs.run_core(bench)
     mirror = model_runs.run_mirror(bench, core)
-    params, figures = model.build_parameters(dtmost, resistors, core, mirror)
+    params, figures = model.build_parameters(dtmost, resistors, leakage, core, mirror)
     (bench.work_dir / PARAMETER_FILE).write_text(json.dumps(params, indent=1, sort_keys=True))
     return params, figures
 

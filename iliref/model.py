@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from iliref import model_fit, spice
-from iliref.model_fit import KELVIN, T0_K, FitError, thermal_voltage
+from iliref.model_fit import KELVIN, LEAK_BITS, T0_K, FitError, thermal_voltage
 
 MODEL_SOURCE = Path("model") / "iliref.va"
 MODEL_OSDI = Path("build") / "model" / "iliref.osdi"
@@ -23,7 +23,7 @@ def _resistor_at_27c(params, name, code):
     return params[f"{name}_fixed_ohm"] + params[f"{name}_base_ohm"] + code * params[f"{name}_unit_ohm"]
 
 
-def build_parameters(dtmost, resistors, core, mirror):
+def build_parameters(dtmost, resistors, leakage, core, mirror):
     """Model card values and the fit figures that go with them."""
     params = {"law_span": model_fit.LAW_SPAN}
     figures = {}
@@ -77,6 +77,19 @@ def build_parameters(dtmost, resistors, core, mirror):
     figures["rp_step_pct"] = 100 * params["rp_unit_ohm"] / rp_16
     figures["r1_step_pct"] = 100 * params["r1_unit_ohm"] / r1_16
 
+    # switch gate current, against each ladder's unit at the same point
+    units = {}
+    for name, data in leakage["ladders"].items():
+        units[name] = [[model_fit.fit_ladder(leakage["codes"], [data["ohm"][code][t][v] for code in leakage["codes"]],
+                                             f"{name} at the leakage run's point {t}, {v}")[0][1]
+                        for v in range(len(leakage["vdds"]))] for t in range(len(leakage["temps_c"]))]
+    ladders = {name: {"lift": data["lift"], "unit_ohm": units[name]} for name, data in leakage["ladders"].items()}
+    law, worst = model_fit.fit_leakage(leakage["temps_c"], leakage["vdds"], leakage["codes"], ladders,
+                                       leakage["vdd_ref"])
+    params.update(law)
+    figures["leak_fit_error_uv"] = 1e6 * worst
+    figures["lp_lift_code4_uv"] = 1e6 * ladder_lift(params, "rp", 4, 27.0, leakage["vdd_ref"])
+
     # source unit ratios
     i_a = np.asarray(mirror["a"])
     for name, net, share in (("mb", "b", 2.0), ("mc", "c", 0.5), ("mr", "vref", 1.0)):
@@ -98,6 +111,17 @@ def build_parameters(dtmost, resistors, core, mirror):
 
 # EQUATIONS
 # The same solution as model/iliref.va, for the long records and the tests.
+def ladder_lift(params, name, code, temp_c, vdd):
+    """Voltage at a ladder's top from the gate current of its on switches."""
+    dt = temp_c + KELVIN - T0_K
+    dv = vdd - params["leak_vdd_v"]
+    f_unit = 1 + params["unit_tc1_per_k"] * dt + params["unit_tc2_per_k2"] * dt * dt
+    law = math.exp(params["leak_per_k"] * dt + params["leak_per_k2"] * dt * dt + params["leak_per_v"] * dv
+                   + params["leak_per_v2"] * dv * dv + params["leak_per_kv"] * dt * dv)
+    below = sum(params[f"{name}_leak{bit}_a"] * model_fit.lower_units(code, bit) for bit in LEAK_BITS)
+    return law * f_unit * params[f"{name}_unit_ohm"] * below
+
+
 def _dtmost_voltage(params, kind, current, temp_k):
     dt = temp_k - T0_K
     level = (params[f"{kind}_a_v"] + params[f"{kind}_b_v_per_k"] * temp_k
@@ -129,6 +153,7 @@ def solve(params, code, temp_c, vdd, internals=None):
 
     m_b, m_c, m_r = poly("mb", "k"), poly("mc", "k"), poly("mr", "k")
     voff = poly("voff_v", "k")
+    v1, v2, vp = (ladder_lift(params, name, code, temp_c, vdd) for name in ("r1", "r2", "rp"))
 
     id1_lo, id1_hi = ID1_BRACKET_A
     bracketed = 0
@@ -138,10 +163,10 @@ def solve(params, code, temp_c, vdd, internals=None):
         va = _dtmost_voltage(params, "d1", id1, temp_k)
         vb = va - voff
 
-        id2_lo, id2_hi = 1e-15, max(vb / (8 * rp), 2e-15)
+        id2_lo, id2_hi = 1e-15, max((vb - vp) / (8 * rp), 2e-15)
         for _ in range(ITERATIONS):
             id2 = math.sqrt(id2_lo * id2_hi)
-            if _dtmost_voltage(params, "d2", id2, temp_k) + 8 * id2 * rp - vb > 0:
+            if _dtmost_voltage(params, "d2", id2, temp_k) + 8 * id2 * rp + vp - vb > 0:
                 id2_hi = id2
             else:
                 id2_lo = id2
@@ -151,7 +176,7 @@ def solve(params, code, temp_c, vdd, internals=None):
         for _ in range(ITERATIONS):
             id3 = math.sqrt(id3_lo * id3_hi)
             vc = _dtmost_voltage(params, "d3", id3, temp_k)
-            node_c = (m_c * 0.5 * (va / r1 + id1 + (va - vc) / r3a) + (va - vc) / r3a + (vb - vc) / r3b
+            node_c = (m_c * 0.5 * ((va - v1) / r1 + id1 + (va - vc) / r3a) + (va - vc) / r3a + (vb - vc) / r3b
                       - 2 * id3)
             if node_c > 0:
                 id3_lo = id3
@@ -160,8 +185,8 @@ def solve(params, code, temp_c, vdd, internals=None):
         id3 = math.sqrt(id3_lo * id3_hi)
         vc = _dtmost_voltage(params, "d3", id3, temp_k)
 
-        unit = va / r1 + id1 + (va - vc) / r3a
-        node_b = m_b * 2 * unit - vb / r2 - 8 * id2 - (vb - vc) / r3b
+        unit = (va - v1) / r1 + id1 + (va - vc) / r3a
+        node_b = m_b * 2 * unit - (vb - v2) / r2 - 8 * id2 - (vb - vc) / r3b
         if node_b > 0:
             id1_hi = id1
             bracketed += 1
@@ -171,8 +196,8 @@ def solve(params, code, temp_c, vdd, internals=None):
     if not 0 < bracketed < ITERATIONS:
         return None
     if internals is not None:
-        internals.update(va=va, vb=vb, vc=vc, k2=8 * id2 * rp, id1=id1, id2=id2, unit=unit,
-                         id3=id3)
+        internals.update(va=va, vb=vb, vc=vc, k2=8 * id2 * rp + vp, id1=id1, id2=id2, unit=unit,
+                         id3=id3, l1=v1, l2=v2, lp=vp)
     return m_r * unit * (1 + params["line_per_v"] * (vdd - params["line_vdd_v"])) * rout
 
 

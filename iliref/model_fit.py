@@ -7,6 +7,7 @@ CHARGE = 1.602176634e-19
 KELVIN = 273.15
 T0_K = 300.15
 LAW_SPAN = 2.0  # the DTMOST law runs on in a straight line beyond e^2 either side of Iref
+LEAK_BITS = (1, 2, 3, 4)  # bit 0's switch sits on VSS, so its gate current never reaches the top
 
 
 class FitError(Exception):
@@ -132,3 +133,106 @@ def fit_line(vdds, vref_mv, at_vdd):
     vref_mv = _series(vref_mv, "line outputs", vdds.size, positive=True)
     (offset, slope), _ = _least_squares([np.ones(vdds.size), vdds], vref_mv, "line")
     return float(slope / (offset + slope * at_vdd))
+
+
+def thevenin(volts, current_at_zero, current_at_volts, what):
+    """Resistance and open voltage of a ladder from the current into its top with the top
+    held at 0 V and at volts."""
+    if not volts > 0:
+        raise FitError(f"{what}: the excitation must be positive, got {volts}")
+    for value in (current_at_zero, current_at_volts):
+        if not (isinstance(value, (int, float)) and math.isfinite(value)):
+            raise FitError(f"{what}: current {value!r} is not a finite number")
+    difference = current_at_volts - current_at_zero
+    if difference <= 0:
+        raise FitError(f"{what}: the current does not rise with the excitation")
+    ohms = volts / difference
+    return ohms, -current_at_zero * ohms
+
+
+# SWITCH GATE CURRENT
+def lower_units(code, bit):
+    """Units below an on switch of the given bit that its gate current flows through, 0
+    when the switch is off."""
+    return 0 if (code >> bit) & 1 else code % 2**bit
+
+
+def fit_leakage(temps_c, vdds, codes, ladders, vdd_ref):
+    """Gate current of every on switch, with one law in temperature and supply.
+
+    ladders maps a ladder's name to {"lift": {code: grid}, "unit_ohm": grid}, where a grid
+    holds one row a temperature and one value a supply: the open voltage of the ladder's top
+    and the ladder's unit. At each point the lift is taken as the sum over the on switches of
+    bits 1 to 4 of I(bit) x unit x (code mod 2^bit), and
+
+      ln I(bit) = ln I0(bit) + k dT + k2 dT^2 + v dV + v2 dV^2 + kv dT dV
+
+    about 27 C and vdd_ref. Returns the card's entries and the largest lift error in volts.
+    """
+    temps = _series(temps_c, "leakage temperatures")
+    supplies = _series(vdds, "leakage supplies")
+    codes = _series(codes, "leakage codes")
+    if np.any(codes != np.round(codes)) or np.any(codes < 0) or np.any(codes > 31) or len(set(codes)) != codes.size:
+        raise FitError(f"leakage codes must be distinct whole codes 0 to 31, got {list(codes)}")
+    codes = [int(code) for code in codes]
+    if not ladders:
+        raise FitError("the leakage run holds no ladder")
+    shape = (temps.size, supplies.size)
+
+    def grid(values, what, positive=False):
+        try:
+            array = np.asarray(values, dtype=float)
+        except (TypeError, ValueError):
+            raise FitError(f"{what} is not a grid of numbers") from None
+        if array.shape != shape:
+            raise FitError(f"{what} has shape {array.shape}, not {shape}")
+        if not np.all(np.isfinite(array)) or (positive and np.any(array <= 0)):
+            raise FitError(f"{what} holds a value that is not finite{' and positive' if positive else ''}")
+        return array
+
+    # currents at each temperature and supply
+    weights = np.asarray([[lower_units(code, bit) for bit in LEAK_BITS] for code in codes], dtype=float)
+    currents, lifts, units = {}, {}, {}
+    for name, data in ladders.items():
+        try:
+            lift_by_code, unit_grid = data["lift"], data["unit_ohm"]
+        except (TypeError, KeyError):
+            raise FitError(f"{name}: the leakage run needs its lifts and units") from None
+        missing = [code for code in codes if code not in lift_by_code]
+        if missing:
+            raise FitError(f"{name}: no lift at codes {missing}")
+        lifts[name] = np.stack([grid(lift_by_code[code], f"{name} lift at code {code}") for code in codes])
+        units[name] = grid(unit_grid, f"{name} unit", positive=True)
+        per_point = np.empty((len(LEAK_BITS),) + shape)
+        for t_index in range(shape[0]):
+            for v_index in range(shape[1]):
+                solution, _ = _least_squares(list((weights * units[name][t_index, v_index]).T),
+                                             lifts[name][:, t_index, v_index], f"{name} switch currents")
+                per_point[:, t_index, v_index] = solution
+        if np.any(per_point <= 0):
+            raise FitError(f"{name}: a switch's fitted gate current is not positive")
+        currents[name] = per_point
+
+    # one law for every switch, each with its own current at 27 C and vdd_ref
+    delta_t, delta_v = np.meshgrid(temps + KELVIN - T0_K, supplies - vdd_ref, indexing="ij")
+    law_columns = [delta_t, delta_t**2, delta_v, delta_v**2, delta_t * delta_v]
+    switches = [(name, bit) for name in ladders for bit in LEAK_BITS]
+    values = np.concatenate([np.log(currents[name][LEAK_BITS.index(bit)]).ravel() for name, bit in switches])
+    count = shape[0] * shape[1]
+    columns = [np.repeat(np.eye(len(switches)), count, axis=1)[index] for index in range(len(switches))]
+    columns += [np.tile(law.ravel(), len(switches)) for law in law_columns]
+    solution, _ = _least_squares(columns, values, "switch gate current law")
+
+    card = {f"{name}_leak{bit}_a": float(math.exp(solution[index])) for index, (name, bit) in enumerate(switches)}
+    k, k2, v, v2, kv = (float(value) for value in solution[len(switches):])
+    card.update(leak_per_k=k, leak_per_k2=k2, leak_per_v=v, leak_per_v2=v2, leak_per_kv=kv, leak_vdd_v=float(vdd_ref))
+
+    # largest lift error of the law
+    law = np.exp(k * delta_t + k2 * delta_t**2 + v * delta_v + v2 * delta_v**2 + kv * delta_t * delta_v)
+    worst = 0.0
+    for name in ladders:
+        for row, code in enumerate(codes):
+            below = sum(card[f"{name}_leak{bit}_a"] * lower_units(code, bit) for bit in LEAK_BITS)
+            fitted = law * units[name] * below
+            worst = max(worst, float(np.max(np.abs(fitted - lifts[name][row]))))
+    return card, worst

@@ -2,7 +2,7 @@ import math
 import re
 
 from iliref import spice
-from iliref.model_fit import KELVIN, T0_K
+from iliref.model_fit import KELVIN, T0_K, thevenin
 
 # BLOCK RUN POINTS
 MODEL_TEMPS_C = (-40, -30, -20, -10, 0, 10, 20, 27, 30, 40, 50, 60, 70, 80, 90, 100, 105)
@@ -12,6 +12,8 @@ LINE_VDDS = (1.05, 1.2, 1.32)
 LINE_TEMP_C = 27
 CORE_CODE = 16
 LADDER_CODES = (0, 1, 2, 4, 8, 16, 31)
+LEAK_CODES = (0, 4, 8, 15, 16, 23, 27, 29, 31)  # 15, 23, 27 and 29 leave one switch of bits 1 to 4 on
+LEAK_VDD_REF = 1.2
 
 # DTMOST current of one unit at 27 C, near its working point, scaled with absolute
 # temperature as ID1 is, and read at twice and half of it as well
@@ -145,15 +147,32 @@ def resistor_deck(header, netlist, vdd, temps_c=BLOCK_TEMPS_C, codes=LADDER_CODE
 
         # ladders, one code at a time
         for code in codes:
-            for bit in range(5):
-                level = vdd if (code >> bit) & 1 else 0.0
-                lines.append(f"alter vt{bit} dc = {level:.6g}")
-            lines.append("op")
-            for net, volts in LADDER_EXCITE_V.items():
-                name = f"{net}_{code}_{t_index}"
-                lines += [f"let {name} = -{volts:g} / i(vc{net})", f'echo "{name} = $&{name}"']
+            lines += _ladder_reads(code, vdd, f"{code}_{t_index}")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def _ladder_reads(code, vdd, suffix):
+    # The top of each ladder is held at 0 V and then at its excitation, so the ladder's
+    # resistance is read apart from the lift that its switches' gate current gives it.
+    lines = [f"alter vt{bit} dc = {vdd if (code >> bit) & 1 else 0.0:.6g}" for bit in range(5)]
+    for level in ("zero", "on"):
+        lines += [f"alter vc{net} dc = {volts if level == 'on' else 0.0:g}" for net, volts in LADDER_EXCITE_V.items()]
+        lines.append("op")
+        for net in LADDER_EXCITE_V:
+            name = f"{net}_{level}_{suffix}"
+            lines += [f"let {name} = -i(vc{net})", f'echo "{name} = $&{name}"']
+        lines.append("destroy all")
+    return lines
+
+
+def _ladder_names(suffix):
+    return [f"{net}_{level}_{suffix}" for net in LADDER_EXCITE_V for level in ("zero", "on")]
+
+
+def _ladder_thevenin(values, net, suffix):
+    return thevenin(LADDER_EXCITE_V[net], values[f"{net}_zero_{suffix}"], values[f"{net}_on_{suffix}"],
+                    f"ladder {net} at {suffix}")
 
 
 FIXED_NAMES = ("r1_fixed", "r2_fixed", "rp_fixed", "r3a", "r3b", "rout")
@@ -165,14 +184,63 @@ def run_resistors(bench, runner=spice.run_ngspice):
     log = runner(deck, bench.work_dir, "model_resistors")
     count = len(BLOCK_TEMPS_C)
     names = [f"{name}_{i}" for name in FIXED_NAMES for i in range(count)]
-    names += [f"{net}_{code}_{i}" for net in LADDER_EXCITE_V for code in LADDER_CODES for i in range(count)]
+    names += [name for code in LADDER_CODES for i in range(count) for name in _ladder_names(f"{code}_{i}")]
     values = printed_values(log, names)
     fixed = {name: [values[f"{name}_{i}"] for i in range(count)] for name in FIXED_NAMES}
     ladders = {
-        LADDER_NAMES[net]: {code: [values[f"{net}_{code}_{i}"] for i in range(count)] for code in LADDER_CODES}
+        LADDER_NAMES[net]: {
+            code: [_ladder_thevenin(values, net, f"{code}_{i}")[0] for i in range(count)] for code in LADDER_CODES
+        }
         for net in LADDER_EXCITE_V
     }
     return {"temps_c": list(BLOCK_TEMPS_C), "fixed": fixed, "ladders": ladders}
+
+
+# SWITCH GATE CURRENT
+# The ladders alone in the core, every other core net at 0 V, over the block temperatures
+# and the line supplies with the corner's own. Each code's two reads give the ladder's
+# resistance and the open voltage at its top.
+def leakage_vdds(vdd):
+    return sorted(set(LINE_VDDS) | {round(vdd, 6)})
+
+
+def leakage_deck(header, netlist, vdds, temps_c=BLOCK_TEMPS_C, codes=LEAK_CODES):
+    lines = _control_head("iliref model: gate current of the ladder switches", [header, netlist])
+    lines += [
+        ".options method=gear reltol=1e-4",
+        "",
+        "xcore VDD 0 0 0 0 0 CLP CL1 CL2 0 0 0 T0 T1 T2 T3 T4 iliref_core",
+        f"VDD VDD 0 {vdds[0]:.6g}",
+    ]
+    lines += [f"VC{net.upper()} C{net.upper()} 0 0" for net in LADDER_EXCITE_V]
+    lines += [f"VT{bit} T{bit} 0 0" for bit in range(5)]
+    lines += ["", ".control", "set num_threads=1", "set numdgt=10"]
+    for t_index, temp_c in enumerate(temps_c):
+        lines += ["", f"option temp={temp_c:g}"]
+        for v_index, vdd in enumerate(vdds):
+            lines.append(f"alter vdd dc = {vdd:.6g}")
+            for code in codes:
+                lines += _ladder_reads(code, vdd, f"{code}_{t_index}_{v_index}")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def run_leakage(bench, runner=spice.run_ngspice):
+    vdds = leakage_vdds(bench.vdd)
+    log = runner(leakage_deck(bench.header, bench.netlist, vdds), bench.work_dir, "model_leakage")
+    points = [(t, v) for t in range(len(BLOCK_TEMPS_C)) for v in range(len(vdds))]
+    names = [name for code in LEAK_CODES for t, v in points for name in _ladder_names(f"{code}_{t}_{v}")]
+    values = printed_values(log, names)
+    ladders = {}
+    for net, name in LADDER_NAMES.items():
+        reads = {code: [[_ladder_thevenin(values, net, f"{code}_{t}_{v}") for v in range(len(vdds))]
+                        for t in range(len(BLOCK_TEMPS_C))] for code in LEAK_CODES}
+        ladders[name] = {
+            "ohm": {code: [[ohms for ohms, _ in row] for row in grid] for code, grid in reads.items()},
+            "lift": {code: [[lift for _, lift in row] for row in grid] for code, grid in reads.items()},
+        }
+    return {"temps_c": list(BLOCK_TEMPS_C), "vdds": vdds, "codes": list(LEAK_CODES), "vdd_ref": LEAK_VDD_REF,
+            "ladders": ladders}
 
 
 # CORE IN THE MACRO

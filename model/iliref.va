@@ -55,6 +55,29 @@ module iliref(VDD, VSS, VREF, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4);
   parameter real unit_tc1_per_k = 1.7e-4;
   parameter real unit_tc2_per_k2 = 0.0;
 
+  // SWITCH GATE CURRENT
+  // An on switch (its bit at 0) passes its gate current down the ladder below it, which
+  // lifts the ladder top by I x unit x (code mod 2^bit). Bit 0 sits on VSS and is left out.
+  // I = leak at 27 C and leak_vdd_v, times exp(law in dT and dV).
+  parameter real r1_leak1_a = 0.0;
+  parameter real r1_leak2_a = 0.0;
+  parameter real r1_leak3_a = 0.0;
+  parameter real r1_leak4_a = 0.0;
+  parameter real r2_leak1_a = 0.0;
+  parameter real r2_leak2_a = 0.0;
+  parameter real r2_leak3_a = 0.0;
+  parameter real r2_leak4_a = 0.0;
+  parameter real rp_leak1_a = 0.0;
+  parameter real rp_leak2_a = 0.0;
+  parameter real rp_leak3_a = 0.0;
+  parameter real rp_leak4_a = 0.0;
+  parameter real leak_per_k = 0.0;
+  parameter real leak_per_k2 = 0.0;
+  parameter real leak_per_v = 0.0;
+  parameter real leak_per_v2 = 0.0;
+  parameter real leak_per_kv = 0.0;
+  parameter real leak_vdd_v = 1.2;
+
   // SOURCE UNIT RATIOS: B to two A units, C to half an A unit, VREF to one A unit
   parameter real mb = 1.0;
   parameter real mb_per_k = 0.0;
@@ -92,6 +115,8 @@ module iliref(VDD, VSS, VREF, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4);
   real d1_ref, d1_nt, d1_kt, d1_iref_t, d2_ref, d2_nt, d2_kt, d2_iref_t, d3_ref, d3_nt, d3_kt, d3_iref_t;
   real f_fixed, f_base, f_unit;
   real r1, r2, rp, r3a, r3b, rout;
+  integer bit0, bit1, bit2, bit3, bit4, lower2, lower3, lower4;
+  real dv, f_leak, v1, v2, vp;
   real m_b, m_c, m_r, voff;
   integer code, k, j;
   real id1_lo, id1_hi, id1, va, vb, id2, id2_lo, id2_hi, id3, id3_lo, id3_hi, vc, unit, node_b, node_c;
@@ -106,12 +131,20 @@ module iliref(VDD, VSS, VREF, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4);
     tr = temp / tnom_k;
 
     // TRIM CODE FROM THE PINS
-    code = 0;
-    if (V(TRIM0, VSS) > 0.5 * V(VDD, VSS)) code = code + 1;
-    if (V(TRIM1, VSS) > 0.5 * V(VDD, VSS)) code = code + 2;
-    if (V(TRIM2, VSS) > 0.5 * V(VDD, VSS)) code = code + 4;
-    if (V(TRIM3, VSS) > 0.5 * V(VDD, VSS)) code = code + 8;
-    if (V(TRIM4, VSS) > 0.5 * V(VDD, VSS)) code = code + 16;
+    bit0 = 0;
+    bit1 = 0;
+    bit2 = 0;
+    bit3 = 0;
+    bit4 = 0;
+    if (V(TRIM0, VSS) > 0.5 * V(VDD, VSS)) bit0 = 1;
+    if (V(TRIM1, VSS) > 0.5 * V(VDD, VSS)) bit1 = 1;
+    if (V(TRIM2, VSS) > 0.5 * V(VDD, VSS)) bit2 = 1;
+    if (V(TRIM3, VSS) > 0.5 * V(VDD, VSS)) bit3 = 1;
+    if (V(TRIM4, VSS) > 0.5 * V(VDD, VSS)) bit4 = 1;
+    lower2 = bit0 + 2 * bit1;
+    lower3 = lower2 + 4 * bit2;
+    lower4 = lower3 + 8 * bit3;
+    code = lower4 + 16 * bit4;
 
     // RESISTORS AT TEMPERATURE
     f_fixed = 1.0 + rppd_tc1_per_k * dt + rppd_tc2_per_k2 * dt * dt;
@@ -123,6 +156,17 @@ module iliref(VDD, VSS, VREF, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4);
     r3a = r3a_ohm * f_fixed;
     r3b = r3b_ohm * f_fixed;
     rout = rout_ohm * f_fixed;
+
+    // LADDER TOPS LIFTED BY THE SWITCHES' GATE CURRENT
+    dv = V(VDD, VSS) - leak_vdd_v;
+    f_leak = f_unit * exp(leak_per_k * dt + leak_per_k2 * dt * dt + leak_per_v * dv + leak_per_v2 * dv * dv
+                          + leak_per_kv * dt * dv);
+    v1 = f_leak * r1_unit_ohm * ((1 - bit1) * r1_leak1_a * bit0 + (1 - bit2) * r1_leak2_a * lower2
+                                 + (1 - bit3) * r1_leak3_a * lower3 + (1 - bit4) * r1_leak4_a * lower4);
+    v2 = f_leak * r2_unit_ohm * ((1 - bit1) * r2_leak1_a * bit0 + (1 - bit2) * r2_leak2_a * lower2
+                                 + (1 - bit3) * r2_leak3_a * lower3 + (1 - bit4) * r2_leak4_a * lower4);
+    vp = f_leak * rp_unit_ohm * ((1 - bit1) * rp_leak1_a * bit0 + (1 - bit2) * rp_leak2_a * lower2
+                                 + (1 - bit3) * rp_leak3_a * lower3 + (1 - bit4) * rp_leak4_a * lower4);
 
     // DTMOST LAWS AT TEMPERATURE
     d1_ref = d1_a_v + d1_b_v_per_k * temp + d1_c_v_per_k * temp * ln(tr);
@@ -145,7 +189,7 @@ module iliref(VDD, VSS, VREF, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4);
 
     // CORE OPERATING POINT
     // The op-amp holds VA - VB at voff. For a trial D1 current: D1 sets VA, D2 with RP
-    // sets the D2 current from VB, node C balances D3 against R3A, R3B and its half
+    // and the lift of LP sets the D2 current from VB, node C balances D3 against R3A, R3B and its half
     // unit, and node A gives the unit current. The residual of node B rises with ID1
     // through the one operating point; the zero-current state lies below the bracket.
     id1_lo = 2e-8;
@@ -159,11 +203,11 @@ module iliref(VDD, VSS, VREF, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4);
       vb = va - voff;
 
       id2_lo = 1e-15;
-      id2_hi = vb / (8.0 * rp);
+      id2_hi = (vb - vp) / (8.0 * rp);
       if (id2_hi < 2e-15) id2_hi = 2e-15;
       for (j = 0; j < iterations; j = j + 1) begin
         id2 = sqrt(id2_lo * id2_hi);
-        g = dtmost_v(d2_ref, d2_nt, d2_kt, ut, ln(id2 / d2_iref_t), law_span) + 8.0 * id2 * rp - vb;
+        g = dtmost_v(d2_ref, d2_nt, d2_kt, ut, ln(id2 / d2_iref_t), law_span) + 8.0 * id2 * rp + vp - vb;
         if (g > 0) id2_hi = id2; else id2_lo = id2;
       end
       id2 = sqrt(id2_lo * id2_hi);
@@ -173,14 +217,14 @@ module iliref(VDD, VSS, VREF, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4);
       for (j = 0; j < iterations; j = j + 1) begin
         id3 = sqrt(id3_lo * id3_hi);
         vc = dtmost_v(d3_ref, d3_nt, d3_kt, ut, ln(id3 / d3_iref_t), law_span);
-        node_c = m_c * 0.5 * (va / r1 + id1 + (va - vc) / r3a) + (va - vc) / r3a + (vb - vc) / r3b - 2.0 * id3;
+        node_c = m_c * 0.5 * ((va - v1) / r1 + id1 + (va - vc) / r3a) + (va - vc) / r3a + (vb - vc) / r3b - 2.0 * id3;
         if (node_c > 0) id3_lo = id3; else id3_hi = id3;
       end
       id3 = sqrt(id3_lo * id3_hi);
       vc = dtmost_v(d3_ref, d3_nt, d3_kt, ut, ln(id3 / d3_iref_t), law_span);
 
-      unit = va / r1 + id1 + (va - vc) / r3a;
-      node_b = m_b * 2.0 * unit - vb / r2 - 8.0 * id2 - (vb - vc) / r3b;
+      unit = (va - v1) / r1 + id1 + (va - vc) / r3a;
+      node_b = m_b * 2.0 * unit - (vb - v2) / r2 - 8.0 * id2 - (vb - vc) / r3b;
       if (node_b > 0) begin
         id1_hi = id1;
         bracketed = bracketed + 1;

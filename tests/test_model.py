@@ -26,6 +26,20 @@ def ideal_parameters():
     for name in ("mb", "mc", "mr"):
         params.update({name: 1.0, f"{name}_per_k": 0.0, f"{name}_per_k2": 0.0})
     params.update({"voff_v": 0.0, "voff_v_per_k": 0.0, "voff_v_per_k2": 0.0})
+    params.update({f"{name}_leak{bit}_a": 0.0 for name in ("r1", "r2", "rp") for bit in (1, 2, 3, 4)})
+    params.update({"leak_per_k": 0.0, "leak_per_k2": 0.0, "leak_per_v": 0.0, "leak_per_v2": 0.0,
+                   "leak_per_kv": 0.0, "leak_vdd_v": 1.2})
+    return params
+
+
+def leaking_parameters():
+    params = ideal_parameters()
+    params.update({"r1_unit_ohm": 1170.0, "r2_unit_ohm": 585.0, "rp_unit_ohm": 135.0})
+    for name, scale in (("r1", 1.0), ("r2", 2.0), ("rp", 8.6)):
+        params.update({f"{name}_leak{bit}_a": scale * current
+                       for bit, current in zip((1, 2, 3, 4), (60e-9, 60e-9, 34e-9, 17e-9))})
+    params.update({"leak_per_k": 6e-3, "leak_per_k2": -1.1e-5, "leak_per_v": 5.3, "leak_per_v2": -2.0,
+                   "leak_per_kv": 4e-3})
     return params
 
 
@@ -58,6 +72,32 @@ def test_solve_without_operating_point():
     assert model.solve(params, 16, 27.0, 1.2) is None
 
 
+def test_ladder_lift():
+    params = leaking_parameters()
+    # code 4: the bit-4 and bit-3 switches are on above the 4 units of bit 2
+    expected = 135.0 * 4 * (8.6 * 17e-9 + 8.6 * 34e-9)
+    assert model.ladder_lift(params, "rp", 4, 27.0, 1.2) == pytest.approx(expected, rel=1e-12)
+    assert model.ladder_lift(params, "rp", 4, 27.0, 1.32) == pytest.approx(
+        expected * math.exp(5.3 * 0.12 - 2.0 * 0.12**2), rel=1e-9)
+    assert model.ladder_lift(params, "rp", 4, 105.0, 1.2) == pytest.approx(
+        expected * math.exp(6e-3 * 78 - 1.1e-5 * 78**2), rel=1e-9)
+    for code in (0, 16, 31):
+        assert model.ladder_lift(params, "rp", code, 105.0, 1.32) == 0.0
+
+
+def test_lift_of_lp_takes_from_the_ptat_drop():
+    params = ideal_parameters()
+    params.update({"rp_unit_ohm": 135.0, "rp_leak4_a": 100e-9})
+    lift = 135.0 * 8 * 100e-9  # code 8: the bit-4 switch is on above 8 units
+    temp_k = 27.0 + 273.15
+    ptat = 1.2 * thermal_voltage(temp_k) * math.log(4)
+    rp = 26e3 + 8 * 135.0
+    id1 = (ptat - lift) / (2 * rp)
+    va = 0.55 - 9.0e-4 * temp_k + 1.2 * thermal_voltage(temp_k) * math.log(id1 / 0.8e-6)
+    expected = 200e3 / 180e3 * (va + 180e3 * id1)
+    assert model.solve(params, 8, 27.0, 1.2) == pytest.approx(expected, rel=1e-6)
+
+
 def test_trim_code_moves_output_down():
     params = ideal_parameters()
     params.update({"r1_unit_ohm": 1170.0, "r2_unit_ohm": 585.0, "rp_unit_ohm": 135.0})
@@ -68,11 +108,10 @@ def test_trim_code_moves_output_down():
 # COMPILED MODEL AGAINST THE EQUATIONS
 def test_verilog_a_matches_equations(tmp_path):
     osdi = model.compile_model(target=tmp_path / "iliref.osdi")
-    params = ideal_parameters()
-    params.update({"r1_unit_ohm": 1170.0, "r2_unit_ohm": 585.0, "rp_unit_ohm": 135.0, "r3a_ohm": 120e3,
-                   "r3b_ohm": 60e3, "d3_n": 1.45, "d3_k": 0.16, "d1_k": 0.12, "voff_v": -3e-5,
-                   "mb": 1.001, "line_per_v": 2e-4, "law_span": 2.0})
-    reads = [spice.Read(code, temp_c, vdd) for code in (0, 21) for temp_c in (-40, 105) for vdd in (1.05, 1.32)]
+    params = leaking_parameters()
+    params.update({"r3a_ohm": 120e3, "r3b_ohm": 60e3, "d3_n": 1.45, "d3_k": 0.16, "d1_k": 0.12, "voff_v": -3e-5,
+                   "mb": 1.001, "line_per_v": 2e-4, "law_span": 2.0, "unit_tc1_per_k": 1.7e-4})
+    reads = [spice.Read(code, temp_c, vdd) for code in (0, 4, 21) for temp_c in (-40, 105) for vdd in (1.05, 1.32)]
     compiled = model.run_model(params, reads, tmp_path, "check", osdi=osdi)
     for read, value_mv in zip(reads, compiled):
         assert value_mv == pytest.approx(1000 * model.solve(params, read.code, read.temp_c, read.vdd), abs=1e-4)
@@ -129,3 +168,50 @@ def test_temp_error_takes_largest_either_sign():
 
 def test_openvaf_is_present():
     assert shutil.which("openvaf"), "the model cannot be compiled without openvaf"
+
+
+# LEAKAGE RUN
+def fake_bench(tmp_path, vdd):
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* empty\n")
+    return spice.Bench(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", "fast", vdd, 105.0)
+
+
+def ladder_log(vdds, skip=None):
+    # every ladder 1 kOhm a code plus 10 Ohm, its top lifted by 1 uV a code
+    lines = []
+    for code in model_runs.LEAK_CODES:
+        for t in range(len(model_runs.BLOCK_TEMPS_C)):
+            for v in range(len(vdds)):
+                for net, volts in model_runs.LADDER_EXCITE_V.items():
+                    ohms, lift = 10.0 + 1e3 * code, 1e-6 * code
+                    for level, applied in (("zero", 0.0), ("on", volts)):
+                        name = f"{net}_{level}_{code}_{t}_{v}"
+                        if name != skip:
+                            lines.append(f"{name} = {(applied - lift) / ohms:.12e}")
+    return "\n".join(lines) + "\n"
+
+
+def test_leakage_run_reads_ladders(tmp_path):
+    bench = fake_bench(tmp_path, 1.32)
+    vdds = model_runs.leakage_vdds(bench.vdd)
+    assert vdds == [1.05, 1.2, 1.32]
+    result = model_runs.run_leakage(bench, runner=lambda deck, work_dir, name: ladder_log(vdds))
+    assert result["codes"] == list(model_runs.LEAK_CODES)
+    assert result["ladders"]["rp"]["lift"][27][4][2] == pytest.approx(27e-6, rel=1e-9)
+    assert result["ladders"]["r1"]["ohm"][4][0][0] == pytest.approx(4010.0, rel=1e-9)
+    assert model_runs.leakage_vdds(1.1) == [1.05, 1.1, 1.2, 1.32]
+
+
+def test_leakage_run_with_a_line_missing_fails(tmp_path):
+    bench = fake_bench(tmp_path, 1.2)
+    vdds = model_runs.leakage_vdds(bench.vdd)
+    with pytest.raises(spice.LogError):
+        model_runs.run_leakage(bench, runner=lambda deck, work_dir, name: ladder_log(vdds, skip="lp_zero_4_2_1"))
+
+
+def test_leakage_deck_sets_codes_and_supplies():
+    deck = model_runs.leakage_deck("header.spice", "cells.spice", [1.05, 1.2, 1.32])
+    assert deck.count("alter vdd dc = 1.32") == len(model_runs.BLOCK_TEMPS_C)
+    assert deck.count("\nop\n") == 2 * len(model_runs.LEAK_CODES) * 3 * len(model_runs.BLOCK_TEMPS_C)
+    assert "alter vt2 dc = 1.05" in deck and "set num_threads=1" in deck
