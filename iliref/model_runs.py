@@ -24,7 +24,8 @@ DTMOST_LEVELS = {"hi": DTMOST_RATIO, "mid": 1.0, "lo": 1 / DTMOST_RATIO}
 # Excitations near each net's working voltage, low enough to leave every DTMOST off
 RES_EXCITE_V = {"a": 0.3, "b": 0.3, "k2": 0.05, "vref": 0.42}
 LADDER_EXCITE_V = {"l1": 0.03, "l2": 0.03, "lp": 0.01}
-CORE_PROBES = {"a": "xdut.a", "b": "xdut.b", "c": "xdut.c", "vg": "xdut.vg", "k2": "xdut.k2", "vdd": "vdd"}
+CORE_PROBES = {"a": "xdut.a", "b": "xdut.b", "c": "xdut.c", "vg": "xdut.vg", "k2": "xdut.k2", "dp": "xdut.dp",
+               "dn": "xdut.dn", "vdd": "vdd"}
 
 _PRINTED = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
@@ -265,8 +266,10 @@ def run_core(bench, runner=None):
 # The mirror and its bias, with the supply, VG and every output held at the core's own
 # voltages at each temperature, so the ratios are taken where the core runs them. The
 # supply is the macro's pin, after its source resistance: 0.2 mV less on VDD is 0.2% less
-# source current.
+# source current. The start-up is placed too, with the op-amp's folding nodes held, because
+# its replica draws from the VREF unit's degeneration resistor.
 MIRROR_OUTPUTS = ("a", "b", "c", "vref")
+FOLDING_NODES = ("dp", "dn")
 
 
 def mirror_deck(includes, vdd, core):
@@ -278,8 +281,10 @@ def mirror_deck(includes, vdd, core):
         f"VSUPPLY VDD 0 PWL(0 0 {spice.SUPPLY_RAMP} {vdd:.6g})",
         "xbias VDD 0 VBP VBN VCP VCN iliref_bias",
         "xmirror VDD VG VCP A B C VREF ER iliref_mirror",
+        "xstart VDD 0 VG A VBP VBN DP DN ER iliref_start",
         "VVG VG 0 PWL(0 0 10u 0)",
     ]
+    lines += [f"V{net.upper()} {net.upper()} 0 PWL(0 0 10u 0)" for net in FOLDING_NODES]
     lines += [f"VM{net.upper()} {net.upper()} 0 PWL(0 0 10u 0)" for net in MIRROR_OUTPUTS]
     lines += ["", ".control", "set num_threads=1"]
     for index, temp_c in enumerate(temps["temps_c"]):
@@ -294,6 +299,7 @@ def mirror_deck(includes, vdd, core):
             f"alter @vvg[pwl] = [ 0 0 {spice.SUPPLY_RAMP} {gate:.6g} ]",
         ]
         lines += [f"alter @vm{net}[pwl] = [ 0 0 {spice.SUPPLY_RAMP} {volts:.6g} ]" for net, volts in held.items()]
+        lines += [f"alter @v{net}[pwl] = [ 0 0 {spice.SUPPLY_RAMP} {temps[net][index]:.6g} ]" for net in FOLDING_NODES]
         lines.append(f"tran {spice.READ_STEP} 100u")
         for net in MIRROR_OUTPUTS:
             name = f"i_{net}_{index}"
