@@ -546,8 +546,35 @@ holding VA - VB at its input error, and one source unit into ROUT. Each DTMOST f
 with Iref proportional to T. The x^2 term carries the move towards moderate inversion
 (k is 0.12 for D1, 0.04 for a D2 unit and 0.16 for a D3 finger at tt), and the law runs
 on in a straight line beyond e^2 either side of Iref so that it keeps rising. Resistors
-have a quadratic temperature law, and each ladder is its base plus a unit per code. The
-model finds the operating point by nested bisection with fixed counts (60 steps each) on
+have a quadratic temperature law, and each ladder is its base plus a unit per code.
+
+The ladder switches are thin-oxide sg13_lv_nmos devices whose gates sit at VDD while
+they are on, so each on switch passes gate current into its ladder. The current of an on
+switch of bit b flows to VSS through the segments below it, so it lifts the ladder's top
+by I(b) x unit x (code mod 2^b). Bit 0 sits on VSS and is left out. The model adds this
+lift to L1, L2 and LP, with
+
+  I(b) = I0(b) exp(k dT + k2 dT^2 + v dV + v2 dV^2 + kv dT dV)
+
+about 27 C and 1.2 V. The fitted currents follow the gate area within 2% for every switch
+of the three ladders. Since the switch widths scale with each ladder's conductance, the
+three tops rise by the same voltage at any code:
+
+======  ================  ================  ================  ===============
+corner  current per gate  -40 C and 105 C   1.05 V and 1.32   LP at code 4,
+        area, 27 C,       against 27 C      V against 1.2 V   27 C, 1.2 V
+        1.2 V (nA/um2)                                        (uV)
+======  ================  ================  ================  ===============
+tt      0.25              0.64, 1.47        0.42, 1.88        6.2
+slow    0.062             0.66, 1.45        0.41, 1.93        1.7
+fast    1.01              0.64, 1.49        0.44, 1.84        22.3
+======  ================  ================  ================  ===============
+
+At fast, 105 C and 1.32 V the lift reaches 63 uV at code 4, and it is zero at codes 0, 16
+and 31. The law leaves at most 2.2 uV unexplained there, which is the on-resistance of the
+switches below. That part is not modelled.
+
+The model finds the operating point by nested bisection with fixed counts (60 steps each) on
 the D1 current between 20 nA and 20 uA, which keeps the zero state out of reach and needs
 no event or timer that OpenVAF lacks. A residual that never changes sign leaves the
 output at zero. ``make model`` compiles it with OpenVAF; the .osdi stays in build/.
@@ -564,34 +591,43 @@ DTMOSTs     the core alone, A, B and C swept together in     level, slope, T ln 
             voltage, read at 2, 1 and 0.5 times a PTAT       k of D1, a D2 unit and a D3
             current, 17 temperatures                         finger
 resistors   iliref_res alone, and the core with L1, L2 and   each fixed part, each ladder's
-            LP driven at codes 0, 1, 2, 4, 8, 16 and 31,     base and unit, their temperature
-            five temperatures                                laws
+            LP held at 0 V and at their excitation at        base and unit, their temperature
+            codes 0, 1, 2, 4, 8, 16 and 31, five             laws
+            temperatures
+switch      the core with L1, L2 and LP held at 0 V and at   each switch's gate current and
+gate        their excitation at codes 0, 4, 8, 15, 16, 23,   its law in temperature and
+current     27, 29 and 31, five temperatures, 1.05, 1.2      supply
+            and 1.32 V and the corner supply
 core        the macro at code 16 after a power-up, five      op-amp input error VA - VB
             temperatures, and 1.05, 1.2 and 1.32 V at 27 C   against temperature; line
-source      mirror and bias with VDD, VG and every output    ratios of the B, C and VREF
-units       held at the core run's voltages                  units to the A unit
+source      mirror, bias and start-up with VDD, VG, DP, DN   ratios of the B, C and VREF
+units       and every output held at the core run's          units to the A unit
+            voltages
 ==========  ===============================================  ==================================
 
 It then trims the transistors (production procedure at 27 C and 1.2 V), runs them over
 the drift bench's 17 temperatures at the corner supply, trims the model the same way,
 runs the model at the transistors' code, and prints the largest difference. The last run
-(``signoff sim signoff/iliref.toml model --corner tt,slow,fast``, extracted core):
+(``signoff sim signoff/iliref.toml model --corner tt,slow,fast -j 2``, extracted core):
 
 ======  ============  ===========  ==========  ===============
 corner  temp_error    code,        code,       largest fit
         (mV)          transistors  model       error (mV)
 ======  ============  ===========  ==========  ===============
-tt      0.074         16           16          0.059 (D3)
-slow    0.285         27           27          0.091 (D2)
-fast    0.817         4            5           0.112 (D2)
+tt      0.072         16           16          0.059 (D3)
+slow    0.307         27           27          0.091 (D2)
+fast    0.427         4            4           0.112 (D2)
 ======  ============  ===========  ==========  ===============
 
-At fast the model reads 0.46 mV high at code 4 and 0.13 mV high at code 24 (27 C,
-1.2 V), which moves its trim one code up. Node LP sits 21 uV above its fixed-part
-current times the measured ladder there, while at code 16 the two agree. We take it to
-be the gate tunnelling current of the on bit-4 switch at the top of RP, which the ladders'
-netlist notes and the model has no term for; no run has separated it yet. The model also leaves out noise, every dynamic
-behaviour (start-up, supply rejection) and mismatch, which the records below draw.
+What is left is mostly a level offset that changes with the code. We ran the transistors'
+read (``spice.measure`` on the model run's own netlists, a scratch run that was not kept)
+at codes 0, 4, 8, 16, 24, 27 and 31, at 27 C and at 105 C. Against it the fitted card
+reads +0.35 to +0.02 mV from code 0 to 31 at fast, and -0.02 to -0.26 mV at slow. That is
+about 0.3 mV too much code slope over the range, with a step of 0.1 mV between codes 24
+and 27 at fast. The lift is zero at codes 0, 16 and 24, so this is not the switches' gate
+current. The ladder fits leave 0.02 units, and that part is not yet explained. The model
+also leaves out noise, every dynamic behaviour (start-up, supply rejection) and mismatch,
+which the records below draw.
 
 The second planted circuit fault (``tests/faults/r1_segment_short.patch``) leaves three
 of the six single elements out of the R1 ladder's bit-4 segment, so it holds about 9.4
@@ -608,51 +644,62 @@ Records on the model
 ``make model-fit`` fits the model at tt, slow and fast (``runs/records.toml``, bench
 model_fit: the model bench's block runs without the transistor curve). ``make
 model-grid`` then runs the compiled model over every code, 1.05, 1.2 and 1.32 V, and -40
-to 105 C in 5 C steps with 27 C, and writes build/records/model_grid/grid_CORNER.csv. The
-last run gave:
+to 105 C in 5 C steps with 27 C, and writes build/records/model_grid/grid_CORNER.csv. We
+ran the targets' steps by hand with two simulations at a time (``signoff sim
+runs/records.toml model_fit --corner tt,slow,fast -j 2``, then ``python3 -m
+iliref.model_records grid``), which gave:
 
 ======  ==========  ==========  ===============  ==============  ===========================
 corner  code 0      code 31     step, least to   line, largest   VREF span over temperature,
         (27 C,      (27 C,      largest          over the grid   least to largest code
         1.2 V)      1.2 V)
 ======  ==========  ==========  ===============  ==============  ===========================
-tt      477.45 mV   385.62 mV   2.43 to 3.61 mV  0.030 mV        4.53 to 5.18 mV
-slow    513.21 mV   414.96 mV   2.60 to 3.86 mV  0.048 mV        5.45 to 6.24 mV
-fast    440.83 mV   355.62 mV   2.25 to 3.35 mV  0.016 mV        4.58 to 6.22 mV
+tt      477.53 mV   385.67 mV   2.43 to 3.64 mV  0.124 mV        4.50 to 5.14 mV
+slow    513.35 mV   415.08 mV   2.60 to 3.87 mV  0.051 mV        5.42 to 6.21 mV
+fast    440.83 mV   355.60 mV   2.22 to 3.48 mV  0.529 mV        4.66 to 6.33 mV
 ======  ==========  ==========  ===============  ==============  ===========================
 
-Codes 0 and 31 agree with the transistors' codes bench within 0.34 mV (fast, code 0).
-The model's line is the static one. The line bench's 0.095 to 0.117 mV comes from a
-supply sag and ramp in a transient and is three times larger.
+The largest line now comes from the switches' gate current. It lies at code 7 and 105 C,
+where the switches of bits 3 and 4 are on above 7 units, and their current grows about
+4.2 times from 1.05 to 1.32 V. The transistors agree. A power-up read of the macro at fast
+and 105 C (``spice.measure`` on the model run's netlists, a scratch run that was not kept)
+gave -0.522 mV from 1.05 to 1.32 V at code 7 and -0.022 mV at code 16, against -0.529 and
++0.016 mV from the model. The line row runs at code 16, so it does not see this. Without
+the lift the grid's line was 0.016 to 0.048 mV. The line bench's 0.095 to 0.117 mV comes
+from a supply sag and ramp in a transient.
 
 ``make model-mismatch`` fits the model at ten mismatch samples at tt (seeds 1 to 10), and
 draws 300 cards a corner about each corner's nominal card with the covariance of those
 ten fits (the fitted parameters move together, so no parameter is drawn on its own). Each
 card is trimmed by the production procedure on the compiled model and run over the drift
-bench's 17 temperatures at the corner supply. The last run (seed 20261225):
+bench's 17 temperatures at the corner supply. We ran its steps by hand at two simulations
+at a time (``signoff sim runs/records.toml model_fit --corner tt --samples 10 -j 2``,
+then ``python3 -m iliref.model_records mismatch ... --count 300 --workers 2``, seed
+20261225):
 
 ======  ===============  =========  ==================  ============  ================
 corner  landed within    codes      trim error          drift, mean   over 100 ppm/C,
         3 mV                                            sigma, max    over 85
 ======  ===============  =========  ==================  ============  ================
-tt      300 of 300       10 to 21   -1.48 to +1.48 mV   79.1, 6.0,    1, 46
-                                                        101.4
-slow    299 of 300       21 to 31   -1.38 to +1.36 mV   89.3, 7.5,    18, 211
-                                                        113.7
-fast    299 of 300       0 to 9     -1.59 to +1.58 mV   97.7, 8.9,    108, 283
-                                                        125.8
+tt      300 of 300       13 to 18   -1.47 to +1.44 mV   77.1, 4.8,    0, 19
+                                                        92.9
+slow    300 of 300       24 to 30   -1.36 to +1.36 mV   88.9, 5.0,    3, 226
+                                                        105.4
+fast    300 of 300       2 to 7     -1.61 to +1.61 mV   95.5, 4.3,    49, 298
+                                                        106.5
 ======  ===============  =========  ==================  ============  ================
 
-The target make exits with an error because two samples did not land: at slow and at
-fast one drawn card needs a code beyond 31 or below 0. The spread covers only the ten
-directions of the fitted samples and takes the tt spread to every corner. The model's
-own nominal card gives 77.7, 89.5 and 96.3 ppm/C at tt, slow and fast against the
-transistors' 78.4, 88.8 and 91.2: at fast its curve sits 0.24 mV high at -40 C and
-0.57 mV high at 40 C, and with 1 mV worth 16 ppm/C the box grows by 5 ppm/C. The fast
-samples inherit that offset, so the third of them over 100 ppm/C overstates the
-transistors, whose ten fast samples (Drift records) had 1 over 100 with a mean of
-93.1 ppm/C. The sigmas (6.0, 7.5 and 8.9 ppm/C) are close to the transistor samples'
-(10.0, 11.1 and 8.7).
+The spread covers only the ten directions of the fitted samples and takes the tt spread to
+every corner. It is narrower than before the source units were degenerated (codes 10 to
+21 and 6.0 to 8.9 ppm/C of sigma), and the fitted samples now carry the lift as well. The
+model's own nominal card, trimmed, gives 77.1, 89.2 and 96.0 ppm/C at tt, slow and fast.
+The transistors give 77.8, 88.4 and 92.7 ppm/C on the model bench's 17-point curves at
+their codes. The gate-current term took only 0.3 ppm/C off the fast gap (96.3 before).
+What is left at fast is a bow. The model sits 0.08 mV above the transistors at -40 C and
+0.32 mV above them at 10 C, and it did so by the same 0.25 mV before the term. The D2
+law's fit error at fast (0.11 mV, carried to VREF with a gain near 3.6) is large enough to
+cause it, but we have not checked that. The fast samples inherit the bow, so the 49 over
+100 ppm/C overstate the transistors.
 
 Noise
 -----
@@ -993,3 +1040,21 @@ Wide input pair
   times the width gave VREF near 0.7 V at the end of the AC benches' 100 us power-up at tt
   and slow, while the function bench still read 425.3 mV at 200 us; the cause was not
   pursued. Fix: W and L scaled together, 600 um2 a side.
+
+Model above the transistors at fast
+  At fast the model trimmed to code 5 where the transistors chose code 4, and it read up to
+  1.23 mV above them over temperature at code 4. At tt it read 0.46 mV above them at code
+  16, level over temperature (``signoff sim signoff/iliref.toml model --corner
+  tt,slow,fast -j 2``: 0.462, 0.125 and 1.234 mV). There were two causes:
+
+  - The start-up's replica shares the VREF unit's degeneration resistor, and the
+    source-unit run left the start-up out. In the macro the replica's draw lowers the
+    VREF unit's ratio to the A unit by 0.10% at tt, 0.08% at slow and 0.12% at fast.
+  - The ladder switches' gate current lifts each ladder's top by up to 63 uV (fast,
+    105 C, 1.32 V, code 4), and the model had no term for it.
+
+  Fix: the source-unit run places the start-up with DP and DN held at the core run's
+  voltages, and the model has the lift term described above. With the lift alone the same
+  run gave 0.463, 0.122 and 0.849 mV, and fast still trimmed to code 5. With both fixes it
+  gives 0.072, 0.307 and 0.427 mV, with every code the same as the transistors'. At slow the
+  error grew because the missing replica draw had been hiding the code slope noted above.
