@@ -26,6 +26,7 @@ XMA STUCK CD VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 * gates the kick.
 XLP RUN VBP VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1     ; about 0.1 uA pull-up, drawn only while stuck
 XLN RUN STUCK VSS VSS sg13_lv_nmos w=1u l=1u ng=1     ; uA at 0.45 V at slow, 15 nA of leakage at fast
+XCR RUN VSS cap_cmim w=2.6u l=2.6u                     ; 10 fF sets the edge, which stalled the solver when the kick fired again and again
 
 * SUPPLY DETECTOR
 * Until the supply is high enough for the op-amp, its second stage cannot lift VG against
