@@ -89,6 +89,7 @@ drift-samples:
 # time, and of all of them. signoff sim exits with 1 when a stretch row misses.
 ATTRIBUTION_GROUPS = mirror opamp dtmost pair resistors bias all
 attribution:
+	@mkdir -p build/records
 	@for group in $(ATTRIBUTION_GROUPS); do \
 	  MISMATCH_GROUPS=$$group signoff sim signoff/iliref.toml drift --corner slow,fast --samples 10 -j 3 \
 	    --out build/records/attribution/$$group > build/records/attribution_$$group.log 2>&1; \

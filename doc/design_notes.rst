@@ -682,7 +682,19 @@ source units degenerated           80.5 to 96.5    83.7 to 100.6   0.54, 0.73
 op-amp sinks and loads x2          83.9 to 97.5    83.2 to 96.8    0.43, 0.64
 =================================  ==============  ==============  =================
 
-FINAL_SAMPLES
+The start-up's hold and the filter capacitors on its detector and RUN node came in after
+these runs. The whole ``signoff run signoff/iliref.toml`` of the final tree (SIGNOFF PASS)
+gave, for the drift_samples row, samples 1 to 10 in ppm/C:
+
+======  ===================================================================  =====
+corner  samples 1 to 10                                                      worst
+======  ===================================================================  =====
+slow    95.96 82.84 90.82 85.80 89.46 90.81 88.86 87.17 92.92 93.89         95.96
+fast    84.30 97.89 89.25 93.77 88.88 90.78 92.00 90.85 89.22 85.10         97.89
+======  ===================================================================  =====
+
+The nominal drift in the same run is 79.0, 89.3 and 91.2 ppm/C at tt, slow and fast, so
+the worst fast sample sits 6.7 ppm/C above the nominal and 2.1 ppm/C under the row.
 
 Nominal drift
 ~~~~~~~~~~~~~

@@ -222,7 +222,8 @@ run or test that covers it.
      - serious
      - Breakdown by device (D1, the pair, the source units and the op-amp's loads led), then
        the pair at 600 um2 a side, the op-amp's sinks and loads at twice their area, and the
-       source units' degeneration, which takes their share to a few percent. W2_NOISE
+       source units' degeneration, which takes their share to a few percent. The row reads
+       67.0, 62.6 and 72.0 uV rms at tt, slow and fast; the 50 uV stretch row is missed.
      - noise row (75 uV rms at every corner) and its 50 uV stretch row; noise_rppd row;
        ``make noise-breakdown``
    * - W3
@@ -230,7 +231,8 @@ run or test that covers it.
      - serious
      - A supply detector holds VG at VDD until the op-amp can lift it, the kick is smaller
        than the pair's tail and waits for the hold, and the bias start-up copy charges its
-       capacitor faster. W3_OVERSHOOT
+       capacitor faster. The row reads under 0.002% at every corner, and the start-up takes
+       26.3 us at slow.
      - startup_overshoot row (10% at every corner); startup, bias_startup and dip_recovery
        rows; the 40 trimmed samples of mismatch_yield
    * - W4
@@ -260,7 +262,11 @@ run or test that covers it.
    * - W8
      - The model misses the ladder switches' gate leakage (0.46 mV high at code 4 at fast).
      - minor
-     - W8_MODEL
+     - The model gains the switches' gate-current lift on each ladder, fitted from a
+       ladder block run, and its source-unit run now includes the start-up replica's
+       draw. model_agreement reads 0.070, 0.309 and 0.426 mV, and the model trims to the
+       transistors' code at fast. Its nominal fast drift still reads 3.4 ppm/C above the
+       transistors, a bow that the term does not explain.
      - model_agreement row; the model's mismatch record
    * - W9
      - Only the core is drawn; the source units, whose ratio errors lead the trimmed
