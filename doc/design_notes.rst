@@ -995,6 +995,16 @@ of the op-amp's loads and sinks (about twice their gate area at the same gm/I) g
 give about 75.5 uV at tt, and with the loads at twice their area 71.6 uV. The DTMOST
 array was left as it is.
 
+The source units' degeneration then took their share down without area on VG: each
+unit's own noise current is divided by about (1 + gm R) squared, and the 44 kOhm
+resistors add almost nothing. ``make noise-breakdown`` run at fast on that tree (a scratch
+copy, the pair at 600 um2) gave 78.3 uV rms: D1 34.7%, the op-amp's loads 24.0%, the pair
+20.8%, the sinks 7.4%, the four source units 9.7% and their degeneration under 0.1%. The
+op-amp's loads and sinks were then doubled in area, W and L scaled together (Op-amp), and
+the whole ``signoff run signoff/iliref.toml`` of the final tree gives 67.0, 62.6 and
+72.0 uV rms at tt, slow and fast, under the 75 uV row. The 50 uV stretch row is missed;
+D1, now the largest share, would need the DTMOST array at several times its area.
+
 Design failures
 ---------------
 
