@@ -499,63 +499,70 @@ temperature from its own power-up.
 Crossings
 ---------
 
-The crossings of the specification's ranges were run outside CI on the present tree,
-``make crossings`` for the whole macro (extracted core) and ``make blocks`` for the
-op-amp and the bias generator alone. The passive crossings keep the slow and fast
-corners' temperature and supply.
+The crossings of the specification's ranges were run outside CI on the final tree,
+``make crossings`` for the whole macro (extracted core). The passive crossings keep the
+slow and fast corners' temperature and supply. The untrimmed level is at code 16; drift
+is trimmed by the production procedure first.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 50 30
+   :widths: 20 80
 
    * - case
      - whole macro
-     - blocks alone
-   * - ss, -40 C, 1.05 V, wcs
-     - the slow corner of every row
-     - amp 66 mV margin, 106 dB; bias 0.33 uA
    * - ff, 105 C, 1.05 V, bcs
-     - untrimmed 388.5 mV; codes 355.6 to 440.5 mV, step 3.41 mV; start-up 10.9 us; loop 65.6 deg, 19.2 dB; least D2 unit 0.160 uA; switch ratio 0.018
-     - amp 54 mV margin (XSP), 94 dB; bias 0.74 uA
+     - untrimmed 388.2 mV; codes 355.4 to 440.3 mV, step 3.41 mV; start-up 12.8 us, no
+       overshoot; loop 69.8 deg, 21.7 dB; noise 72.2 uV rms; least D2 unit 0.160 uA;
+       switch ratio 0.018; least margin -11.0 mV (XCR, the VREF cascode; XNCP -5.0 mV)
    * - ss, -40 C, 1.05 V, bcs
-     - untrimmed 463.3 mV; codes 425.0 to 526.5 mV, step 3.95 mV; start-up 12.9 us; loop 56.3 deg, 16.0 dB; switch ratio 0.017
-     - amp 77 mV margin, 104 dB; bias 0.41 uA
+     - untrimmed 463.3 mV; codes 425.3 to 526.5 mV, step 3.95 mV, 0.74 mV of cover;
+       start-up 21.3 us, overshoot 0.13%; loop 68.3 deg, 21.0 dB; noise 63.5 uV rms;
+       switch ratio 0.017; least margin 73.6 mV; drift 82.9 ppm/C (code 31, ends +2.36 mV)
    * - ff, 105 C, 1.32 V, wcs
-     - untrimmed 374.2 mV; codes 345.7 to 427.6 mV, step 3.32 mV; start-up 11.1 us; loop 71.1 deg, 21.9 dB; least D2 unit 0.128 uA; switch ratio 0.012
-     - amp 54 mV margin (the core's pair), 96 dB; bias 0.64 uA
+     - untrimmed 373.9 mV; codes 345.5 to 427.3 mV, step 3.31 mV, 1.30 mV of cover;
+       start-up 13.1 us, no overshoot; loop 73.8 deg, 24.9 dB; noise 70.9 uV rms; least D2
+       unit 0.128 uA; switch ratio 0.012; least margin 49.0 mV (the core's pair); drift
+       128.9 ppm/C (code 0, ends -4.94 mV)
    * - ss, 105 C, 1.05 V, bcs
-     - switch ratio 0.021 (ladder bench)
-     - amp 72 mV margin at wcs
-   * - ff, -40 C, 1.05 V, bcs
-     - not run as a whole
-     - amp 59 mV margin, 103 dB; bias 0.44 uA
+     - untrimmed 466.3 mV, line 0.096 mV; least D2 unit 0.160 uA; switch ratio 0.021;
+       least margin -67.3 mV (XNCP; XCR -52.9 mV, XOSC -48.7 mV)
 
-The amp margins are from ``make blocks`` with the present cascode bias copy (Input pair
-margin); the rest of the table is from the runs before it. Every block works at every
-crossing, and the ladder switches stay near a fifth of their limit. Two cases miss a
-project figure:
+Every block works at every crossing and the ladder switches stay near a fifth of their
+limit. These miss a project figure or a row, and stand on the pending list:
 
-- At the passive crossings the code range at 27 C and 1.2 V runs from 425.0 mV (ss, bcs,
-  code 31) to 427.6 mV (ff, wcs, code 0) on its short sides. The target moved from 428 to
-  426 mV, the one value inside every range, so the function row holds there with 1.0 and
-  1.5 mV of cover, but the project row cover_mismatch (9 mV) cannot. The 1/R ladder is at
-  its step limit (3.95 mV at ss with bcs), so only a ladder linear in the code widens
-  the range. This is on the pending list (Trim range at the passive crossings).
-- On the whole macro at ff, 105 C, 1.32 V with wcs the core's input pair keeps 46.9 mV
-  over its saturation voltage, under the 50 mV of the sat_margin row, which holds at tt,
-  slow and fast (Input pair margin). This is on the pending list too.
+- The trim cover at the passive crossings (0.74 and 1.30 mV against 9 mV; Trim range at
+  the passive crossings).
+- Drift at ff with high-resistance rppd: 128.9 ppm/C. The rppd sheet moves ID1 by 10% and
+  VA with it by n UT ln 1.1, a slope that no trim at 27 C sees, and at ff with wcs it adds
+  to the ff card's instead of cancelling it as at the fast corner (ends -4.94 mV against
+  +1.23 mV there). At ss with bcs the two parts cancel again (82.9 ppm/C).
+- The sat_margin row at ss, 105 C, 1.05 V with bcs (-67.3 mV) and at ff, 105 C, 1.05 V
+  with bcs (-11.0 mV). The cascode bias replica takes the source units' degeneration drop
+  off VCP through XRD, which carries the bias generator's PTAT current, so its drop is
+  twice as large hot as cold, while the units' own drop (VREF times R over ROUT) is flat.
+  Hot at 1.05 V the VCP sink and the VREF cascode fall into triode and VG sits low
+  enough to squeeze the second stage's cascode. The macro still regulates there (VREF
+  466.3 mV untrimmed, line 0.096 mV over 1.05 to 1.32 V, ``signoff sim runs/crossings.toml
+  function line --corner ss_hot_bcs``). XRD in rhigh, whose TC flattens the PTAT drop,
+  lifted ff, 105 C, 1.05 V to +36.0 mV but left ss, 105 C, 1.05 V at -48.8 mV, so it was
+  not kept (margin bench on a scratch copy). A replica current copied from the source
+  units themselves would track their drop.
+- The core's input pair at ff, 105 C, 1.32 V with wcs keeps 49.0 mV (Input pair margin).
 
 Trim range at the passive crossings
 -----------------------------------
 
 The code range at 27 C and 1.2 V is narrowest at the passive crossings, where the rppd
-sheet and the MOS cards pull the level apart. The recorded ``make crossings`` run gave:
+sheet and the MOS cards pull the level apart. The ``make crossings`` runs gave, on the
+tree before this stage and on the final tree:
 
 =======================  ==============  ===================  ==========  ==============
 crossing                 untrimmed       codes 0 to 31        step, max   cover at 426 mV
 =======================  ==============  ===================  ==========  ==============
 ss, -40 C, 1.05 V, bcs   463.3 mV        526.5 to 425.0 mV    3.95 mV     1.0 mV
+ss, final tree           463.3 mV        526.5 to 425.3 mV    3.95 mV     0.74 mV
 ff, 105 C, 1.32 V, wcs   374.2 mV        427.6 to 345.7 mV    3.32 mV     1.5 mV
+ff, final tree           373.9 mV        427.3 to 345.5 mV    3.31 mV     1.30 mV
 =======================  ==============  ===================  ==========  ==============
 
 The untrimmed levels are at the crossings' own temperature and supply. At 27 C and 1.2 V
