@@ -245,7 +245,9 @@ run or test that covers it.
      - Drift was never run at the crossings.
      - serious
      - ``make crossings`` runs the drift bench at ss with low-resistance rppd and ff with
-       high-resistance rppd. W5_CROSS
+       high-resistance rppd. It reads 82.9 ppm/C at ss with bcs and 128.9 ppm/C at ff with
+       wcs, where the rppd sheet's slope adds to the ff card's; that miss is listed with
+       its figure, as are the margin misses at three crossings.
      - ``make crossings``; the crossings record in the design notes
    * - W6
      - The schematic stand-in for mismatch_yield ran once, by hand.
