@@ -1297,3 +1297,37 @@ Model above the transistors at fast
   run gave 0.463, 0.122 and 0.849 mV, and fast still trimmed to code 5. With both fixes it
   gives 0.072, 0.307 and 0.427 mV, with every code the same as the transistors'. At slow the
   error grew because the missing replica draw had been hiding the code slope noted above.
+
+Replica drop absorbed by its own triode device
+  The first cut put the cascode bias replica's degeneration resistor between XP and XPCP.
+  VCP moved by only 10 mV, because XPCR's gate sits on VCP and its triode drop shrank by
+  the rest, and at slow the source units fell into triode. Fix: the resistor between VDD
+  and XPCR and XPCL, which moves the whole replica.
+
+Start-up replica on the VREF unit
+  With the source units degenerated, a replica source from VDD no longer tracked them: its
+  VSG exceeded theirs by the 0.1 V drop, DS sat far above A, and at slow the kick held VG
+  at VSS with VREF at 0.70 V. Moving its source to the VREF unit's degeneration node fixed
+  that, but its 1/80 share changed with temperature and tilted the ends by about +1 mV
+  (fast drift 105.7 ppm/C). Fix: the replica at 1/800, long and narrow.
+
+Solver stalls on the start-up's edges
+  With the supply detector and hold in the macro, 3 of the 143 runs of the whole sign-off
+  run stopped with 'timestep too small' a few microseconds into the ramp at slow (a trim
+  sample, a drift sample, the diode bench), and the planted swapped-input fault, whose
+  core loop relaxes with the kick firing about 150 times in 200 us, stopped the same way
+  at tt. Any capacitance on the start-up's inner nodes let those runs through, which shows
+  how close to the edge they were. Fix: 50 fF of MIM on the detector node SUP, which also
+  filters it against supply steps, and 10 fF on RUN; the next whole run had no stall, and
+  the fault reads 189.6 mV. 50 fF on RUN instead still stalled the fault run.
+
+Records on a tree that changed under them
+  The first attribution ran while the source units were being resized, and signoff reads
+  the working tree at each run's start, so its later groups mixed two circuits. Fix: every
+  long record here ran on a copy of the tree taken before it started.
+
+Attribution cases hidden by the ignore file
+  The attribution tests read run folders laid out as signoff writes them, with a spec/
+  level, and the ignore file's spec/ line kept them out of git, so the tests passed in the
+  working tree and would have failed on a clean clone. Fix: the line now ignores /spec/
+  at the root only.
