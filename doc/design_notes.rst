@@ -1312,7 +1312,7 @@ Start-up replica on the VREF unit
   (fast drift 105.7 ppm/C). Fix: the replica at 1/800, long and narrow.
 
 Solver stalls on the start-up's edges
-  With the supply detector and hold in the macro, 3 of the 143 runs of the whole sign-off
+  With the supply detector and hold in the macro, three runs of the whole sign-off
   run stopped with 'timestep too small' a few microseconds into the ramp at slow (a trim
   sample, a drift sample, the diode bench), and the planted swapped-input fault, whose
   core loop relaxes with the kick firing about 150 times in 200 us, stopped the same way
