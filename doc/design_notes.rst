@@ -1331,3 +1331,9 @@ Attribution cases hidden by the ignore file
   level, and the ignore file's spec/ line kept them out of git, so the tests passed in the
   working tree and would have failed on a clean clone. Fix: the line now ignores /spec/
   at the root only.
+
+Newton operating point after the start-up's hold
+  Once the start-up gained its supply detector and hold, the psrr and loop benches'
+  Newton operating point failed at slow: the detector's latch and the hold's gates were
+  not among the seeded nets, and neither were the source units' degeneration nodes. Fix:
+  both benches seed them from the power-up as well.
