@@ -33,7 +33,9 @@ class BenchError(Exception):
 
 
 class SimulationError(BenchError):
-    pass
+    def __init__(self, message, log_text=""):
+        super().__init__(message)
+        self.log_text = log_text
 
 
 class LogError(BenchError):
@@ -199,7 +201,7 @@ def run_ngspice(deck_text, work_dir, name):
         )
     text = log.read_text(errors="replace")
     if completed.returncode != 0:
-        raise SimulationError(f"ngspice exited with {completed.returncode}, see {log}")
+        raise SimulationError(f"ngspice exited with {completed.returncode}, see {log}", text)
     return text
 
 
@@ -285,11 +287,15 @@ def measure(bench, reads, name, root=None, runner=None, probes=()):
     probes = tuple(net.lower() for net in probes)
     includes = bench.includes(root)
     title = f"iliref {name} reads"
-    log_text = runner(read_deck(reads, includes, title, probes=probes), bench.work_dir, name)
-
-    # ngspice can stop with 'timestep too small' on the edge of the start-up kick at -40 C.
-    # Such a batch is run once more on a finer step, with the same circuit and so the same
-    # mismatch draw; a second stop is an error.
+    # ngspice can stop with 'timestep too small' on an edge of the start-up, and then it may
+    # also exit with an error. Such a batch is run once more on a finer step, with the same
+    # circuit and so the same mismatch draw; a second stop is an error.
+    try:
+        log_text = runner(read_deck(reads, includes, title, probes=probes), bench.work_dir, name)
+    except SimulationError as error:
+        if not _STALL.search(error.log_text):
+            raise
+        log_text = error.log_text
     if _STALL.search(log_text):
         deck = read_deck(reads, includes, title, step=RETRY_STEP, probes=probes)
         log_text = runner(deck, bench.work_dir, f"{name}_retry")

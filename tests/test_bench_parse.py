@@ -169,7 +169,10 @@ class ScriptedRunner:
 
     def __call__(self, deck_text, work_dir, name):
         self.decks.append((name, deck_text))
-        return self.logs.pop(0)
+        entry = self.logs.pop(0)
+        if isinstance(entry, Exception):
+            raise entry
+        return entry
 
 
 def stub_bench(tmp_path):
@@ -202,6 +205,22 @@ def test_second_stall_is_an_error(tmp_path):
 
 def test_other_failure_is_not_run_again(tmp_path):
     runner = ScriptedRunner([log("ngspice_unsettled.log")])
+    with pytest.raises(spice.SimulationError):
+        spice.measure(stub_bench(tmp_path), three_reads(), "b", runner=runner)
+    assert len(runner.decks) == 1
+
+
+def test_stall_with_an_error_exit_is_run_again(tmp_path):
+    stopped = spice.SimulationError("ngspice exited with 1", log("ngspice_error.log"))
+    runner = ScriptedRunner([stopped, log("ngspice_good.log")])
+    values = spice.measure(stub_bench(tmp_path), three_reads(), "b", runner=runner)
+    assert values == pytest.approx([441.7681, 398.4613, 418.9927])
+    assert [name for name, _ in runner.decks] == ["b", "b_retry"]
+
+
+def test_error_exit_without_a_stall_is_not_run_again(tmp_path):
+    failed = spice.SimulationError("ngspice exited with 1", log("ngspice_unknown_subckt.log"))
+    runner = ScriptedRunner([failed, log("ngspice_good.log")])
     with pytest.raises(spice.SimulationError):
         spice.measure(stub_bench(tmp_path), three_reads(), "b", runner=runner)
     assert len(runner.decks) == 1
