@@ -137,11 +137,12 @@ model-mismatch: model-fit
 # tools/datasheet_plots.py and committed with it. signoff sim exits with 1 when a row
 # misses, and the stretch rows and the rows kept to tt miss here at some corner, so only a
 # higher status stops the target. The script then refuses a run whose log shows an
-# ngspice error or lacks a figure it uses.
+# ngspice error or lacks a figure it uses. --samples 0 leaves out the drift_samples row,
+# whose sample folders the script refuses and whose figures come from the sign-off run.
 DATASHEET_RUNS = build/datasheet/runs
 
 datasheet: layout extracted
-	signoff sim runs/datasheet.toml codes drift psrr startup noise --corner tt,slow,fast -j 3 \
+	signoff sim runs/datasheet.toml codes drift psrr startup noise --corner tt,slow,fast --samples 0 -j 3 \
 	  --out $(DATASHEET_RUNS); status=$$?; [ $$status -le 1 ] || exit $$status
 	DRIFT_CODES=16 signoff sim runs/records.toml drift_codes --corner tt,slow,fast -j 3 --out build/datasheet/untrimmed
 	$(PYTHON) tools/datasheet_plots.py $(DATASHEET_RUNS) --doc doc --figures build/datasheet/figures.txt
