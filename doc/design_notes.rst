@@ -300,6 +300,12 @@ slow    541 mV, 118.9%     7.2 mV, 1.59%     12.76 -> 14.74  10.56 -> 13.36
 fast    79 mV, 20.4%       8.3 mV, 2.13%     10.84 -> 10.87  9.45 -> 9.50
 ======  =================  ================  ==============  ===================
 
+These runs were on the start-up before the source units' degeneration, the larger op-amp
+devices and the two filter capacitors (Design failures, Solver stalls on the start-up's
+edges) joined it. The whole ``signoff run signoff/iliref.toml`` of the final tree gives
+an overshoot under 0.002% at every corner, start-up in 13.2, 26.3 and 12.5 us and the
+bias in 9.5, 21.9 and 9.5 us at tt, slow and fast, and dip_recovery up to 13.9 us (tt).
+
 At slow the hold ends at 8.3 us, and the core settles 2 us and the bias 2.8 us later than
 before, against the 100 us rows. The supply current at tt went from 21.32
 to 21.49 uA (comparator tail and detector). ``signoff sim signoff/iliref.toml startup dip

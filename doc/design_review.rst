@@ -267,7 +267,7 @@ run or test that covers it.
      - The model gains the switches' gate-current lift on each ladder, fitted from a
        ladder block run, and its source-unit run now includes the start-up replica's
        draw. model_agreement reads 0.070, 0.309 and 0.426 mV, and the model trims to the
-       transistors' code at fast. Its nominal fast drift still reads 3.4 ppm/C above the
+       transistors' code at fast. Its nominal fast drift still reads 3.35 ppm/C above the
        transistors, a bow that the term does not explain.
      - model_agreement row; the model's mismatch record
    * - W9
