@@ -129,12 +129,9 @@ def read_spectra(path):
 
 def _value(text, path):
     try:
-        value = float(text)
-    except ValueError:
-        raise BreakdownError(f"{path}: {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise BreakdownError(f"{path}: {text!r} is not finite")
-    return value
+        return number(text, str(path))
+    except LogError as error:
+        raise BreakdownError(str(error)) from None
 
 
 def read_core(netlist):
