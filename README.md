@@ -154,7 +154,7 @@ Their results are recorded in doc/design_notes.rst, failures too.
 | benches/ | ngspice decks, one a bench, and `target.inc` with the trim target |
 | iliref/ | production trim, the command benches, the model's block runs, fit and records, the mismatch attribution, the noise breakdown, the layout rule script and the netlist reduction |
 | tools/ | resistor netlist generator, DTMOST summaries, the datasheet's plot script and the bench time table |
-| signoff/ | sign-off configurations, locked limits and the pending list |
+| signoff/ | sign-off configurations (the whole macro with the extracted core, the drawn core alone, and the whole macro from schematics for the mismatch yield), locked limits and the pending list |
 | runs/ | configurations for the records kept outside CI (crossings, drift at fixed codes, the model's fits, the datasheet) |
 | tests/ | pytest cases, planted faults |
 | doc/ | datasheet with its plots, design notes, the design review and the layout plot |
