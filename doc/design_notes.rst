@@ -658,6 +658,27 @@ earlier attribution did. The mirror leads at both corners and the op-amp follows
 group's 0.38 mV at fast includes the start-up's replica source, whose share of the VREF
 unit's current was later found to tilt VREF (below).
 
+``make attribution`` on the final tree (a copy of it, the mirror to pair groups by the
+make target and the resistors, bias and all groups by the same command run beside it):
+
+==========  ======  ======
+group       slow    fast
+==========  ======  ======
+mirror      0.121   0.160
+op-amp      0.242   0.312
+DTMOSTs     0.157   0.206
+pair        0.054   0.121
+resistors   0.166   0.205
+bias        0.071   0.426
+all         0.422   0.584
+==========  ======  ======
+
+The single groups now sum in squares to 0.37 and 0.64 mV, close to the whole. The ends
+sigma meets the 0.55 mV budget at slow and misses it at fast by 0.03 mV, where the bias
+group leads. That group holds the bias generator and the start-up, whose kick and hold
+switches on DN and DP leak several nA at 105 C and whose replica draws from the VREF
+unit; which of them carries the 0.43 mV was not run down.
+
 Sizing
 ~~~~~~
 
