@@ -104,12 +104,34 @@ at slow), which also moves the model's fitted R1 step.
 
 What is still open stands in `signoff/pending`, printed by every CI run: the nominal drift
 above the aim of 85 ppm/C at slow and fast, the trim cover at the passive crossings (out
-of reach for this trim), and the input pair's margin at one passive crossing. Every
-figure there is measured, with its reason.
+of reach for this trim), the sat_margin row at three crossings, and the drift at ff with
+high-resistance rppd (128.9 ppm/C), both from `make crossings`. Every figure there is
+measured, with its reason.
 
 ### Bench times
 
-BENCH_TIMES
+Each run's time on 8 cores in the last `.ci/run` on a clean clone (2026-12-25), from the
+first to the last file it wrote, as `python3 tools/bench_times.py
+build/signoff/iliref/spec` prints it. Runs go side by side, so they add up to more than
+the wall time. The drift rows at slow and fast are the nominal and its ten trimmed samples;
+the trim runs at slow are mismatch_yield's 40 samples with the nominal at two conditions.
+
+| bench | tt | slow | fast |
+|---|---|---|---|
+| codes | 51 s | 52 s | 53 s |
+| diode | 88 s | 96 s | 90 s |
+| dip | 25 s | 25 s | 24 s |
+| drift | 52 s | 11 runs, 74 s each, 119 s at most | 11 runs, 46 s each, 54 s at most |
+| function | 12 s |  |  |
+| ladder | 1 s | 1 s | 1 s |
+| line | 14 s | 15 s | 13 s |
+| loop | 12 s | 10 s | 8 s |
+| margin | 9 s | 8 s | 7 s |
+| model | 124 s | 129 s | 115 s |
+| noise | 22 s | 22 s | 21 s |
+| psrr | 8 s | 9 s | 8 s |
+| startup | 46 s | 47 s | 40 s |
+| trim | 2 runs, 18 s each, 18 s at most | 42 runs, 18 s each, 37 s at most | 2 runs, 16 s each, 17 s at most |
 
 ## Set-up and use
 
@@ -122,7 +144,12 @@ off; `SIGNOFF OPEN` means that everything still failing is on the pending list.
     make test    # what CI runs: pytest, the layout rules, then signoff run on each configuration in signoff/
     make tt      # every bench of the whole macro at tt, one row a line
 
-`bash .ci/run` installs what the tests need and calls `make test`. CI_SUMMARY
+`bash .ci/run` installs what the tests need and calls `make test`. Its last run on a clean
+clone with an empty HOME took 654 s on 8 cores: 271 pytest cases passed, the layout rules
+passed, and all three configurations gave `SIGNOFF PASS` (the whole macro with 25 of 25
+rows in 438 s and both circuit faults caught in 94 s; the drawn core with DRC, LVS, its
+row and its layout fault; the schematic configuration with its 40 trimmed samples in
+82 s). The project's own open items stay on the pending list, which every run prints.
 
 | target | what it does |
 |---|---|
