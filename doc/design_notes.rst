@@ -723,8 +723,8 @@ gave, for the drift_samples row, samples 1 to 10 in ppm/C:
 ======  ===================================================================  =====
 corner  samples 1 to 10                                                      worst
 ======  ===================================================================  =====
-slow    95.96 82.84 90.82 85.80 89.46 90.81 88.86 87.17 92.92 93.89         95.96
-fast    84.30 97.89 89.25 93.77 88.88 90.78 92.00 90.85 89.22 85.10         97.89
+slow    95.96 82.84 90.82 85.80 89.46 90.81 88.86 87.17 92.92 93.89          95.96
+fast    84.30 97.89 89.25 93.77 88.88 90.78 92.00 90.85 89.22 85.10          97.89
 ======  ===================================================================  =====
 
 The nominal drift in the same run is 79.0, 89.3 and 91.2 ppm/C at tt, slow and fast, so
