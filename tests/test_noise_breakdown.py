@@ -14,10 +14,47 @@ SOURCE_POWER = 1e-14 * 99
 RESISTOR_POWER = 2e-15 * 99
 
 
+# SPECTRA CASE
+# Each device's density follows a known law, so each group's power over 1 to 100 Hz is
+# known: D1 4e-12 ln 100, the pair 1e-12 ln 100, a flat source unit and the resistor
+# (two sources of 1e-15) as their density squared times 99 Hz.
+FREQUENCIES = (1.0, 10.0, 100.0)
+DEVICES = [
+    ("onoise_n.xdut.xcore.x82.nsg13_lv_pmos", lambda f: 2e-6 / math.sqrt(f)),
+    ("onoise_n.xdut.xcore.x82.nsg13_lv_pmos_flicker", lambda f: 2e-6 / math.sqrt(f)),
+    ("onoise_n.xdut.xcore.x184.nsg13_lv_pmos", lambda f: 1e-6 / math.sqrt(f)),
+    ("onoise_n.xdut.xcore.x184.nsg13_lv_pmos_flicker", lambda f: 1e-6 / math.sqrt(f)),
+    ("onoise_n.xdut.xmirror.xsa.nsg13_lv_pmos", lambda f: 1e-7),
+    ("onoise_n.xdut.xamp.xrsp.nr1", lambda f: math.sqrt(2e-15)),
+    ("onoise_n.xdut.xamp.xrsp.nr1_body thermal noise", lambda f: math.sqrt(2e-15)),
+    ("onoise_rsup", lambda f: 0.0),
+]
+TOTALS = ("onoise_n.xdut.xcore.x82.nsg13_lv_pmos", "onoise_n.xdut.xcore.x184.nsg13_lv_pmos",
+          "onoise_n.xdut.xmirror.xsa.nsg13_lv_pmos", "onoise_n.xdut.xamp.xrsp.nr1", "onoise_rsup")
+
+
+def write_spectra(path):
+    """An ngspice ASCII rawfile of the noise plot, in the layout ngspice writes."""
+    laws = dict(DEVICES)
+    names = ["frequency", "inoise_spectrum"] + [name for name, _ in DEVICES] + ["onoise_spectrum"]
+    lines = ["Title: * noise breakdown case", "Date: none", "Plotname: Noise Spectral Density Curves",
+             "Flags: real", f"No. Variables: {len(names)}", f"No. Points: {len(FREQUENCIES)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\t" + ("frequency grid=3" if index == 0 else "voltage-density")
+              for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point, frequency in enumerate(FREQUENCIES):
+        total = math.sqrt(sum(laws[name](frequency) ** 2 for name in TOTALS))
+        values = [frequency, 1.0] + [law(frequency) for _, law in DEVICES] + [total]
+        lines.append(f" {point}\t{values[0]:.15e}")
+        lines += [f"\t{value:.15e}" for value in values[1:]]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 @pytest.fixture
 def folder(tmp_path):
-    for name in ("noise_devices.raw", "cells.spice", "run.log"):
+    for name in ("cells.spice", "run.log"):
         shutil.copy(CASE / name, tmp_path / name)
+    write_spectra(tmp_path / nb.SPECTRA)
     return tmp_path
 
 
@@ -133,36 +170,28 @@ def test_device_sources_are_not_totals():
 
 # BROKEN INPUTS
 def test_missing_spectra_fail(folder):
-    (folder / "noise_devices.raw").unlink()
+    (folder / nb.SPECTRA).unlink()
     with pytest.raises(nb.BreakdownError):
         nb.run(folder)
 
 
 def test_truncated_spectra_fail(folder):
-    path = folder / "noise_devices.raw"
+    path = folder / nb.SPECTRA
     path.write_text("\n".join(path.read_text().splitlines()[:-3]) + "\n")
     with pytest.raises(nb.BreakdownError):
         nb.run(folder)
 
 
-def test_garbled_value_fails(folder):
-    path = folder / "noise_devices.raw"
-    path.write_text(path.read_text().replace("e-06", "e-0x", 1))
-    with pytest.raises(nb.BreakdownError):
-        nb.run(folder)
-
-
-def test_wrong_plot_fails(folder):
-    path = folder / "noise_devices.raw"
-    path.write_text(path.read_text().replace("Noise Spectral Density Curves", "Integrated Noise"))
-    with pytest.raises(nb.BreakdownError):
-        nb.run(folder)
-
-
-def test_devices_that_miss_the_total_fail(folder):
-    # a device's source counted as a device of its own adds power the total does not have
-    path = folder / "noise_devices.raw"
-    path.write_text(path.read_text().replace("x82.nsg13_lv_pmos_flicker", "x83.nsg13_lv_pmos", 1))
+# a garbled value, another plot, and a device's source counted as a device of its own,
+# which adds power that the total does not have
+@pytest.mark.parametrize("old, new", [
+    ("e-06", "e-0x"),
+    ("Noise Spectral Density Curves", "Integrated Noise"),
+    ("x82.nsg13_lv_pmos_flicker", "x83.nsg13_lv_pmos"),
+])
+def test_altered_spectra_fail(folder, old, new):
+    path = folder / nb.SPECTRA
+    path.write_text(path.read_text().replace(old, new, 1))
     with pytest.raises(nb.BreakdownError):
         nb.run(folder)
 
