@@ -1287,9 +1287,9 @@ Forced-current DTMOST operating points
 
 Fault builds colliding in the temporary folder
   A clean-clone CI run failed the faults check: the build of pair_inputs_swapped stopped
-  in the kit's PCell library with no /tmp/bondpad_code_pre.py, while the build of
-  r1_segment_short drew its own copy of the core at the same time (the run before it had
-  passed). Cause: the library writes and removes that fixed file name in the temporary
+  in the kit's PCell library, which missed a file it had written to the temporary folder,
+  while the build of r1_segment_short drew its own copy of the core at the same time (the
+  run before it had passed). Cause: the library writes and removes that fixed file name in the temporary
   folder as it loads. Fix: ``make layout`` runs KLayout with a temporary folder inside
   its own tree's build/.
 
