@@ -3,9 +3,13 @@ import re
 from dataclasses import replace
 
 from iliref import spice
+from iliref.core_devices import device_kind
 
-# Devices of the core are told apart by their nets, since the extraction renames them
 GROUPS = ("mirror", "opamp", "dtmost", "pair", "resistors", "bias")
+CORE_KINDS = {
+    "pair A": "pair", "pair B": "pair", "pair dummy": "pair",
+    "D1": "dtmost", "D2": "dtmost", "D3": "dtmost", "DTMOST dummy": "dtmost", "ladder": "resistors",
+}
 BLOCK_GROUPS = {
     "iliref_mirror": "mirror",
     "iliref_amp": "opamp",
@@ -27,13 +31,10 @@ class GroupError(spice.BenchError):
 
 def core_group(nodes, device):
     """Group of one device of the drawn core, from its model and its nets (d g s b)."""
-    if device == "sg13_lv_pmos" and len(nodes) == 4:
-        drain, gate, source, bulk = (node.upper() for node in nodes)
-        if bulk == "TAIL":
-            return "pair"
-        if gate == bulk and gate in (drain, source):
-            return "dtmost"
-    return "resistors"
+    kind = device_kind(nodes, device)
+    if kind is None:
+        raise GroupError(f"core device {device} on {' '.join(nodes)} has no mismatch group")
+    return CORE_KINDS[kind]
 
 
 def _device(fields):

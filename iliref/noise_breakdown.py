@@ -6,6 +6,7 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
+from iliref.core_devices import device_kind
 from iliref.spice import LogError, SimulationError, check_log, number
 
 SPECTRA = "noise_devices.raw"
@@ -196,30 +197,22 @@ def device_totals(names):
     return totals
 
 
+CORE_KINDS = {
+    "pair A": "input pair, A side", "pair B": "input pair, B side", "pair dummy": "dummies",
+    "DTMOST dummy": "dummies", "D1": "D1", "D2": "D2 array", "D3": "D3 fingers", "ladder": "trim ladders",
+}
+
+
 def core_group(instance, core):
     if instance.startswith("rfloat"):
         return "floating-net ties"
     if instance not in core:
         raise BreakdownError(f"core instance {instance} is not in the core's netlist")
     nets, model = core[instance]
-    if model in ("rppd", "sg13_lv_nmos") or any(net.startswith("TRIM") for net in nets):
-        return "trim ladders"
-    if model != "sg13_lv_pmos" or len(nets) != 4:
+    kind = device_kind(nets, model)
+    if kind is None:
         raise BreakdownError(f"core instance {instance} ({model}) has no group")
-    drain, gate, source, bulk = nets
-    if set(nets) <= {"VSS", "TAIL"}:
-        return "dummies"
-    if bulk == "TAIL":
-        return {"A": "input pair, A side", "B": "input pair, B side"}.get(gate) or _no_group(instance)
-    diode = set(nets) - {"VSS"}
-    for net, group in (({"A"}, "D1"), ({"B", "K2"}, "D2 array"), ({"C"}, "D3 fingers")):
-        if diode == net:
-            return group
-    return _no_group(instance)
-
-
-def _no_group(instance):
-    raise BreakdownError(f"core instance {instance} has no group")
+    return CORE_KINDS[kind]
 
 
 def group_of(device, core):

@@ -100,3 +100,8 @@ def test_sigma_needs_two_samples():
     assert attribution.sigma([1.0, 3.0]) == pytest.approx(math.sqrt(2))
     with pytest.raises(attribution.AttributionError):
         attribution.sigma([1.0])
+
+
+def test_core_device_of_no_known_kind_fails():
+    with pytest.raises(mismatch_groups.GroupError):
+        mismatch_groups.core_group(["A", "B", "VDD", "VDD"], "sg13_lv_pmos")
