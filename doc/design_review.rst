@@ -307,7 +307,7 @@ run or test that covers it.
      - The CI time did not add up (33 to 48 min).
      - serious
      - Crossings stay recorded runs, trimmed samples run at slow and fast only, the drift
-       read is a third of its former cost. The last clean-clone CI took 654 s on 8
+       read is a third of its former cost. The last clean-clone CI took 606 s on 8
        cores with all three configurations.
      - CI wall time and the bench time table in the README
    * - P6

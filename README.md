@@ -118,20 +118,20 @@ the trim runs at slow are mismatch_yield's 40 samples with the nominal at two co
 
 | bench | tt | slow | fast |
 |---|---|---|---|
-| codes | 51 s | 52 s | 53 s |
-| diode | 88 s | 96 s | 90 s |
-| dip | 25 s | 25 s | 24 s |
-| drift | 52 s | 11 runs, 74 s each, 119 s at most | 11 runs, 46 s each, 54 s at most |
-| function | 12 s |  |  |
+| codes | 43 s | 44 s | 44 s |
+| diode | 73 s | 75 s | 69 s |
+| dip | 21 s | 22 s | 21 s |
+| drift | 47 s | 11 runs, 67 s each, 114 s at most | 11 runs, 43 s each, 45 s at most |
+| function | 9 s |  |  |
 | ladder | 1 s | 1 s | 1 s |
-| line | 14 s | 15 s | 13 s |
-| loop | 12 s | 10 s | 8 s |
-| margin | 9 s | 8 s | 7 s |
-| model | 124 s | 129 s | 115 s |
-| noise | 22 s | 22 s | 21 s |
-| psrr | 8 s | 9 s | 8 s |
-| startup | 46 s | 47 s | 40 s |
-| trim | 2 runs, 18 s each, 18 s at most | 42 runs, 18 s each, 37 s at most | 2 runs, 16 s each, 17 s at most |
+| line | 10 s | 10 s | 10 s |
+| loop | 7 s | 7 s | 7 s |
+| margin | 7 s | 8 s | 8 s |
+| model | 118 s | 129 s | 113 s |
+| noise | 23 s | 21 s | 20 s |
+| psrr | 7 s | 7 s | 6 s |
+| startup | 36 s | 35 s | 34 s |
+| trim | 2 runs, 14 s each, 14 s at most | 42 runs, 16 s each, 32 s at most | 2 runs, 13 s each, 13 s at most |
 
 ## Set-up and use
 
@@ -145,11 +145,11 @@ off; `SIGNOFF OPEN` means that everything still failing is on the pending list.
     make tt      # every bench of the whole macro at tt, one row a line
 
 `bash .ci/run` installs what the tests need and calls `make test`. Its last run on a clean
-clone with an empty HOME took 654 s on 8 cores: 271 pytest cases passed, the layout rules
+clone with an empty HOME took 606 s on 8 cores: 272 pytest cases passed, the layout rules
 passed, and all three configurations gave `SIGNOFF PASS` (the whole macro with 25 of 25
-rows in 438 s and both circuit faults caught in 94 s; the drawn core with DRC, LVS, its
+rows in 393 s and both circuit faults caught in 93 s; the drawn core with DRC, LVS, its
 row and its layout fault; the schematic configuration with its 40 trimmed samples in
-82 s). The project's own open items stay on the pending list, which every run prints.
+86 s). The project's own open items stay on the pending list, which every run prints.
 
 | target | what it does |
 |---|---|
