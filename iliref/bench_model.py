@@ -2,6 +2,7 @@ import json
 import sys
 
 from iliref import model, model_runs, spice
+from iliref.bench_drift import box_ppm_per_c, ends_mv
 from iliref.model_runs import MODEL_TEMPS_C
 from iliref.bench_trim import TRIM_TEMP_C, TRIM_VDD, production_trim
 from iliref.model_fit import FitError
@@ -56,6 +57,13 @@ def main():
     print(f"code = {result.code}")
     print(f"model_code = {model_result.code}")
     print(f"temp_error_mv = {temp_error_mv(model_mv, transistor_mv):.4f}")
+
+    # Both curves' drift and ends at the transistors' code, so a gap in the model's slope
+    # shows beside the transistors' own
+    print(f"transistor_ppm_per_c = {box_ppm_per_c(MODEL_TEMPS_C, transistor_mv):.3f}")
+    print(f"model_ppm_per_c = {box_ppm_per_c(MODEL_TEMPS_C, model_mv):.3f}")
+    print(f"transistor_ends_mv = {ends_mv(MODEL_TEMPS_C, transistor_mv):.4f}")
+    print(f"model_ends_mv = {ends_mv(MODEL_TEMPS_C, model_mv):.4f}")
     for name, value in sorted(figures.items()):
         print(f"{name} = {value:.5g}")
     return 0
