@@ -62,14 +62,20 @@ def _strip_comment(line):
     return line.rstrip()
 
 
+def _kept(keep, group, block, name):
+    return group in keep or block in keep or f"{block}.{name}" in keep
+
+
 def keep_mismatch(netlist_text, keep):
     """The netlist with mm_ok=0 on every kit device outside the kept groups, and how many
-    devices of each group were found."""
-    unknown = sorted(set(keep) - set(GROUPS))
+    devices of each group were found. A kept name is a group, a block (iliref_start) or
+    one device of a block (iliref_start.xis)."""
+    unknown = sorted(name for name in set(keep) if name not in GROUPS and name not in BLOCK_GROUPS and "." not in name)
     if unknown:
         raise GroupError(f"unknown mismatch group: {', '.join(unknown)} (known: {', '.join(GROUPS)})")
 
     counts = dict.fromkeys(GROUPS, 0)
+    found = set()
     block = None
     out = []
     for line in _logical_lines(netlist_text):
@@ -96,11 +102,13 @@ def keep_mismatch(netlist_text, keep):
         else:
             raise GroupError(f"device {fields[0]} in block {block}, which has no mismatch group")
         counts[group] += 1
-        out.append(body if group in keep else body + " mm_ok=0")
+        name = fields[0].lower()
+        found.update({group, block, f"{block}.{name}"})
+        out.append(body if _kept(keep, group, block, name) else body + " mm_ok=0")
 
-    empty = [group for group in keep if counts[group] == 0]
+    empty = [name for name in keep if name not in found]
     if empty:
-        raise GroupError(f"no device of group {', '.join(empty)} in the netlist")
+        raise GroupError(f"no device of {', '.join(empty)} in the netlist")
     return "\n".join(out) + "\n", counts
 
 
@@ -110,7 +118,7 @@ def groups_from_environment(environ=None):
     text = environ.get("MISMATCH_GROUPS", "").strip()
     if not text:
         return None
-    groups = tuple(part.strip() for part in text.split(","))
+    groups = tuple(part.strip().lower() for part in text.split(",") if part.strip())
     if "all" in groups:
         return GROUPS
     return groups

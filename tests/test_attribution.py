@@ -105,3 +105,23 @@ def test_sigma_needs_two_samples():
 def test_core_device_of_no_known_kind_fails():
     with pytest.raises(mismatch_groups.GroupError):
         mismatch_groups.core_group(["A", "B", "VDD", "VDD"], "sg13_lv_pmos")
+
+
+# SINGLE DEVICES AND BLOCKS
+def test_keep_one_device_of_a_block():
+    text, _ = mismatch_groups.keep_mismatch(CELLS, ("iliref_mirror.xsa",))
+    assert switched_off(text) == {"X0", "X82", "X184", "X56", "X1", "X3", "XCA", "XT", "XCC"}
+
+
+def test_keep_a_block_and_a_device_in_either_order():
+    first, _ = mismatch_groups.keep_mismatch(CELLS, ("iliref_amp", "iliref_mirror.xca"))
+    second, _ = mismatch_groups.keep_mismatch(CELLS, ("iliref_mirror.xca", "iliref_amp"))
+    assert first == second
+    assert switched_off(first) == {"X0", "X82", "X184", "X56", "X1", "X3", "XSA"}
+
+
+def test_absent_device_fails():
+    with pytest.raises(mismatch_groups.GroupError):
+        mismatch_groups.keep_mismatch(CELLS, ("iliref_mirror.xnone",))
+    with pytest.raises(mismatch_groups.GroupError):
+        mismatch_groups.keep_mismatch(CELLS, ("iliref_bias",))
