@@ -8,8 +8,8 @@ TRIM_VDD = 1.2
 LANDED_MV = 3.0
 
 
-def production_trim(bench, target_mv):
-    reader = spice.Reader(bench, TRIM_TEMP_C, TRIM_VDD, "trim")
+def production_trim(bench, target_mv, reader_class=spice.Reader):
+    reader = reader_class(bench, TRIM_TEMP_C, TRIM_VDD, "trim")
     return trim(reader, target_mv)
 
 

@@ -58,6 +58,7 @@ class Bench:
     corner: str
     vdd: float
     temp_c: float
+    after_macro: tuple = ()  # bench elements placed after the macro in every deck
 
     @classmethod
     def from_environment(cls, environ=None):
@@ -118,7 +119,7 @@ def _probe_name(net):
     return net.lower().replace(".", "_")
 
 
-def read_deck(reads, includes, title, step=READ_STEP, probes=()):
+def read_deck(reads, includes, title, step=READ_STEP, probes=(), after_macro=()):
     """Deck reading VREF, and any probed nets (vdd, xdut.a), at the end of a power-up
     transient for each read."""
     if not reads:
@@ -142,6 +143,7 @@ def read_deck(reads, includes, title, step=READ_STEP, probes=()):
     lines += [
         "CLOAD VREF VSS 1p",
         "Xdut VDD VSS VREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 iliref",
+        *after_macro,
         ".save v(vref)" + "".join(f" v({net})" for net in probes),
         "",
         ".control",
@@ -291,13 +293,14 @@ def measure(bench, reads, name, root=None, runner=None, probes=()):
     # also exit with an error. Such a batch is run once more on a finer step, with the same
     # circuit and so the same mismatch draw; a second stop is an error.
     try:
-        log_text = runner(read_deck(reads, includes, title, probes=probes), bench.work_dir, name)
+        deck = read_deck(reads, includes, title, probes=probes, after_macro=bench.after_macro)
+        log_text = runner(deck, bench.work_dir, name)
     except SimulationError as error:
         if not _STALL.search(error.log_text):
             raise
         log_text = error.log_text
     if _STALL.search(log_text):
-        deck = read_deck(reads, includes, title, step=RETRY_STEP, probes=probes)
+        deck = read_deck(reads, includes, title, step=RETRY_STEP, probes=probes, after_macro=bench.after_macro)
         log_text = runner(deck, bench.work_dir, f"{name}_retry")
     vref_mv = [1000 * value for value in parse_reads(log_text, len(reads))]
     if not probes:

@@ -1,0 +1,78 @@
+import argparse
+import re
+import sys
+from pathlib import Path
+
+from iliref.sheet_hold import HOLDS
+
+FIGURES = ("ends_low_mv", "ends_high_mv", "ends_per_ln_r_mv", "code_low", "code_high")
+SINGLE_HOLDS = tuple(hold for hold in HOLDS if hold != "none")
+_FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+_FAILED = re.compile(r"^bench_sheet:|Traceback", re.MULTILINE)
+
+
+class TableError(Exception):
+    pass
+
+
+def read_run(run_dir):
+    """Figures of one signoff sim run of the sheet bench at tt."""
+    log = Path(run_dir) / "command.log"
+    try:
+        text = log.read_text()
+    except OSError as error:
+        raise TableError(f"cannot read {log}: {error}") from None
+    if _FAILED.search(text):
+        raise TableError(f"{log} shows a failed run")
+    figures = {}
+    for line in text.splitlines():
+        match = _FIGURE.match(line)
+        if match and match.group(1) in FIGURES:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise TableError(f"{log}: {match.group(1)} is not a number") from None
+    missing = [name for name in FIGURES if name not in figures]
+    if missing:
+        raise TableError(f"{log}: no {', '.join(missing)}")
+    return figures
+
+
+def shares(runs):
+    """Share of each held block in the none-held slope: the slope it takes away."""
+    if "none" not in runs:
+        raise TableError("no run with none held")
+    total = runs["none"]["ends_per_ln_r_mv"]
+    return {hold: total - figures["ends_per_ln_r_mv"] for hold, figures in runs.items() if hold != "none"}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="ends against the rppd sheet with one block held at a time")
+    parser.add_argument("root", type=Path, help="the sheet bench's folder of a signoff sim run (spec/sheet)")
+    args = parser.parse_args(argv)
+
+    try:
+        runs = {hold: read_run(args.root / f"tt_hold_{hold}") for hold in HOLDS}
+        share = shares(runs)
+    except TableError as error:
+        print(f"sheet_table: {error}", file=sys.stderr)
+        return 1
+
+    lines = [f"{'held':<7} {'codes':>6} {'ends -5% mV':>12} {'ends +5% mV':>12} {'mV per ln R':>12} {'share mV':>9}"]
+    for hold in HOLDS:
+        figures = runs[hold]
+        codes = f"{figures['code_low']:.0f}/{figures['code_high']:.0f}"
+        share_text = f"{share[hold]:>9.2f}" if hold in share else f"{'':>9}"
+        lines.append(
+            f"{hold:<7} {codes:>6} {figures['ends_low_mv']:>12.3f} {figures['ends_high_mv']:>12.3f} "
+            f"{figures['ends_per_ln_r_mv']:>12.2f} {share_text}"
+        )
+    total = runs["none"]["ends_per_ln_r_mv"]
+    held_sum = sum(share[hold] for hold in SINGLE_HOLDS)
+    lines.append(f"sum of the held blocks' shares: {held_sum:.2f} mV per ln R against {total:.2f} with none held")
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
