@@ -10,7 +10,7 @@ export PDK = ihp-sg13g2
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES = function codes trim drift model diode line psrr startup loop ladder margin noise
 
-.PHONY: all model model-fit model-grid model-mismatch test pytest signoff dtmost dtmost-geometry drift-codes drift-samples attribution sheet-sensitivity crossings noise-breakdown datasheet blocks tt layout extracted rules plot clean
+.PHONY: all model model-fit model-grid model-mismatch test pytest signoff dtmost dtmost-geometry drift-codes drift-samples attribution sheet-sensitivity process-drift crossings noise-breakdown datasheet blocks tt layout extracted rules plot clean
 
 all: model
 
@@ -115,14 +115,23 @@ noise-breakdown: layout extracted
 	$(PYTHON) -m iliref.noise_breakdown build/records/noise_breakdown/spec/noise/tt_breakdown_1.0
 
 # Ends of the trimmed part at tt against the rppd sheet (260 Ohm/sq times exp(+-0.05)),
-# deterministic, with one block's resistors held at the nominal sheet at a time and with
-# none held. signoff passes no variable of the caller's to a command bench, so the held
-# block comes through --at.
-SHEET_HOLDS = none,r1r2,rp,r3,rout,mirror,opamp,bias
+# deterministic, with one block's resistors held at the nominal sheet at a time, with
+# every resistor of the core's ratios held together (ratios) and with none held. signoff
+# passes no variable of the caller's to a command bench, so the held block comes through --at.
+SHEET_HOLDS = none,r1r2,rp,r3,rout,mirror,opamp,bias,ratios
 sheet-sensitivity:
 	signoff sim runs/records.toml sheet --corner tt --at hold=$(SHEET_HOLDS) -j 3 --out build/records/sheet; \
 	  status=$$?; [ $$status -le 1 ] || exit $$status
-	$(PYTHON) -m iliref.sheet_table build/records/sheet/spec/sheet | tee build/records/sheet_sensitivity.txt
+	$(PYTHON) -m iliref.sheet_table build/records/sheet/spec/sheet > build/records/sheet_sensitivity.txt
+	@cat build/records/sheet_sensitivity.txt
+
+# Drift of forty trimmed parts at tt drawn with the kit's global statistical process and
+# mismatch. signoff's corners carry no statistical process, so this is a record and no row.
+process-drift:
+	signoff sim runs/records.toml process_drift --corner tt --samples 40 -j 3 --out build/records/process_drift; \
+	  status=$$?; [ $$status -le 1 ] || exit $$status
+	$(PYTHON) -m iliref.process_record build/records/process_drift/spec/process_drift > build/records/process_drift.txt
+	@cat build/records/process_drift.txt
 
 # RECORDS ON THE MODEL
 # The model fitted at the three corners, then VREF over every code, supply and temperature;

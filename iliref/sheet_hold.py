@@ -5,7 +5,8 @@ from iliref import spice
 from iliref.kit_header import NOMINAL_SHEET
 
 HOLD_PARAM = re.compile(r"^\s*\.param\s+hold\s*=", re.IGNORECASE)
-HOLDS = ("r1r2", "rp", "r3", "rout", "mirror", "opamp", "bias", "none")
+HOLDS = ("r1r2", "rp", "r3", "rout", "mirror", "opamp", "bias", "ratios", "none")
+HOLD_SETS = {"ratios": ("r1r2", "rp", "r3", "rout")}  # every resistor of the core's ratios
 BLOCK_HOLDS = {
     "iliref_mirror": "mirror",
     "iliref_amp": "opamp",
@@ -185,7 +186,8 @@ def hold_lengths(netlist_text, hold, sheet_ohm_sq):
     an element) do not depend on rsh and are left alone."""
     if hold not in HOLDS:
         raise HoldError(f"unknown held block: {hold} (known: {', '.join(HOLDS)})")
-    held = {(block, name) for block, name, group in classify(netlist_text) if group == hold}
+    groups = HOLD_SETS.get(hold, (hold,))
+    held = {(block, name) for block, name, group in classify(netlist_text) if group in groups}
     if hold != "none" and not held:
         raise HoldError(f"no rppd element of block {hold} in the netlist")
     factor = NOMINAL_SHEET / sheet_ohm_sq

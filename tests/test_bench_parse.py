@@ -224,3 +224,10 @@ def test_error_exit_without_a_stall_is_not_run_again(tmp_path):
     with pytest.raises(spice.SimulationError):
         spice.measure(stub_bench(tmp_path), three_reads(), "b", runner=runner)
     assert len(runner.decks) == 1
+
+
+def test_bench_elements_follow_the_macro():
+    deck = spice.read_deck([spice.Read(8, 27, 1.2)], ["h", "n"], "reads", after_macro=("ISHEET 0 SHEET DC 1e-05",))
+    lines = deck.splitlines()
+    assert lines.index("ISHEET 0 SHEET DC 1e-05") == lines.index("Xdut VDD VSS VREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 iliref") + 1
+    assert "ISHEET" not in spice.read_deck([spice.Read(8, 27, 1.2)], ["h", "n"], "reads")

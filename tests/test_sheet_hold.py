@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from iliref import sheet_hold
+from iliref import sheet_hold, sheet_table
 
 CASES = Path(__file__).parent / "cases" / "sheet_hold"
 CELLS = (CASES / "cells.spice").read_text()
@@ -107,3 +107,53 @@ def test_spice_numbers():
     assert sheet_hold.spice_number("2meg") == pytest.approx(2e6)
     with pytest.raises(sheet_hold.HoldError):
         sheet_hold.spice_number("19.85um2")
+
+
+def test_ratio_resistors_held_together():
+    text, count = sheet_hold.hold_lengths(CELLS, "ratios", SHEET)
+    names, _ = changed(CELLS, text)
+    assert names == HELD["r1r2"] | HELD["rp"] | HELD["r3"] | HELD["rout"]
+    assert count == len(names)
+
+
+# SENSITIVITY TABLE
+def write_run(root, hold, slope, fixed_slope, extra=""):
+    folder = root / f"tt_hold_{hold}"
+    folder.mkdir(parents=True)
+    folder.joinpath("command.log").write_text(
+        f"held block: {hold}\ncode_low = 17\ncode_high = 15\nends_low_mv = {-slope * 0.05}\n"
+        f"ends_high_mv = {slope * 0.05}\nends_per_ln_r_mv = {slope}\nends_fixed_per_ln_r_mv = {fixed_slope}\n"
+        f"vref_fixed_per_ln_r_mv = -20.0\n{extra}"
+    )
+
+
+def test_table_shares(tmp_path):
+    slopes = {"none": -28.0, "r1r2": -104.0, "rp": 70.0, "r3": -20.0, "rout": -28.0, "mirror": -27.0,
+              "opamp": -28.5, "bias": -26.0, "ratios": -3.0}
+    for hold, slope in slopes.items():
+        write_run(tmp_path, hold, slope, slope / 2)
+    runs = {hold: sheet_table.read_run(tmp_path / f"tt_hold_{hold}") for hold in slopes}
+    share = sheet_table.shares(runs)
+    assert share["r1r2"] == pytest.approx(76.0)
+    assert share["rp"] == pytest.approx(-98.0)
+    assert share["ratios"] == pytest.approx(-25.0)
+    assert sheet_table.shares(runs, "ends_fixed_per_ln_r_mv")["rp"] == pytest.approx(-49.0)
+    assert sheet_table.main([str(tmp_path)]) == 0
+
+
+@pytest.mark.parametrize("extra,drop", [("bench_sheet: ngspice exited with 1\n", None), ("", "ends_per_ln_r_mv")])
+def test_table_refuses_failed_or_short_runs(tmp_path, extra, drop):
+    write_run(tmp_path, "none", -28.0, -14.0, extra)
+    log = tmp_path / "tt_hold_none" / "command.log"
+    if drop:
+        log.write_text("\n".join(line for line in log.read_text().splitlines() if not line.startswith(drop)))
+    with pytest.raises(sheet_table.TableError):
+        sheet_table.read_run(tmp_path / "tt_hold_none")
+
+
+def test_table_refuses_garbled_figure(tmp_path):
+    write_run(tmp_path, "none", -28.0, -14.0)
+    log = tmp_path / "tt_hold_none" / "command.log"
+    log.write_text(log.read_text().replace("ends_per_ln_r_mv = -28.0", "ends_per_ln_r_mv = -28.O"))
+    with pytest.raises(sheet_table.TableError):
+        sheet_table.read_run(tmp_path / "tt_hold_none")
