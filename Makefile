@@ -95,7 +95,8 @@ attribution:
 	    --out build/records/attribution/$$group > build/records/attribution_$$group.log 2>&1; \
 	  [ $$? -le 1 ] || { echo "attribution: the $$group run failed"; exit 1; }; \
 	done
-	$(PYTHON) -m iliref.attribution build/records/attribution | tee build/records/attribution.txt
+	$(PYTHON) -m iliref.attribution build/records/attribution > build/records/attribution.txt
+	@cat build/records/attribution.txt
 
 # signoff sim exits with 1 when a row misses, which the crossings record lists, so only a
 # higher status stops the target.
@@ -116,8 +117,8 @@ noise-breakdown: layout extracted
 
 # Ends of the trimmed part at tt against the rppd sheet (260 Ohm/sq times exp(+-0.05)),
 # deterministic, with one block's resistors held at the nominal sheet at a time, with
-# every resistor of the core's ratios held together (ratios) and with none held. signoff
-# passes no variable of the caller's to a command bench, so the held block comes through --at.
+# every resistor of the core's ratios held together (ratios) and with none held. The held
+# block is a deck parameter (--at hold=...), so each run's folder names it.
 SHEET_HOLDS = none,r1r2,rp,r3,rout,mirror,opamp,bias,ratios
 sheet-sensitivity:
 	signoff sim runs/records.toml sheet --corner tt --at hold=$(SHEET_HOLDS) -j 3 --out build/records/sheet; \
