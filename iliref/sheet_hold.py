@@ -212,9 +212,8 @@ def hold_lengths(netlist_text, hold, sheet_ohm_sq):
 
 
 def hold_from_environment(environ=None):
-    """The held block from SIGNOFF_HOLD, which `signoff sim ... --at hold=NAME` sets.
-    signoff passes a command bench none of the caller's own variables, so the choice
-    must come through --at."""
+    """The held block from SIGNOFF_HOLD, which `signoff sim ... --at hold=NAME` sets, so
+    that each run's folder names its block. Without it nothing is held."""
     environ = os.environ if environ is None else environ
     hold = environ.get("SIGNOFF_HOLD", "none").strip() or "none"
     if hold not in HOLDS:
