@@ -25,7 +25,7 @@ vamp vdd vdd_amp 0   $ ammeter for the op-amp alone
 * BLOCKS
 xamp vdd_amp vss vbp vbn vcn tail dp dn vg iliref_amp
 xpair a b tail dp dn input_pair
-xbias vdd vss vbp vbn vcp vcn iliref_bias
+xbias vdd vss vbp vbn vcp vcn vg iliref_bias
 xmirror vdd vg vcp mirror_a mirror_b mirror_c mirror_ref er iliref_mirror
 xwires vss mirror_a mirror_b mirror_c vss vss vss vss tail dp dn vg vcp vbp vbn vcn mirror_ref iliref_wires
 

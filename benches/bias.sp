@@ -9,7 +9,14 @@ rsup vsrc vdd 10
 csup vdd vss 10p   $ supply decoupling beside the macro
 vss vss 0 0
 
-xbias vdd vss vbp vbn vcp vcn iliref_bias
+xbias vdd vss vbp vbn vcp vcn vg iliref_bias
+
+* SOURCE UNIT
+* A diode-connected copy of one mirror unit on its own degeneration, at the unit current
+* of the typical corner, holds VG where the core's loop puts it.
+iunit vg vss 2.2u
+xunit vg vg eunit vdd sg13_lv_pmos w=16u l=8u ng=2
+xrunit vdd eunit vdd rppd w=2u l=337.5u b=0
 xwires vss vss vss vss vss vss vss vss vss vss vss vss vcp vbp vbn vcn vss iliref_wires
 
 * GATE LOADS
@@ -75,11 +82,11 @@ echo "vcp = $&vcp_end"
 echo "vcn = $&vcn_end"
 
 * SATURATION AT THE END OF THE RUN
-* Only the devices with a free drain are checked. XPCR and XNCR run in triode by design,
-* and the diode-connected ones cannot leave saturation.
+* Only the devices with a free drain are checked. XNCR runs in triode by design, and the
+* diode-connected ones cannot leave saturation.
 let sat_min_mv = 1e6
 set sat_min_device = none
-foreach device xbias.xp2 xbias.xpcn
+foreach device xbias.xp2 xbias.xpcn xbias.xsu
   let vds = @n.{$device}.nsg13_lv_pmos[vds]
   let vdsat = @n.{$device}.nsg13_lv_pmos[vdss]
   let margin_mv = 1000 * (vds - vdsat)

@@ -19,7 +19,7 @@ vt0 t0 0 0
 xcore vdd vss a b c k2 lp l1 l2 tail dp dn t0 t1 t2 t3 t4 iliref_core
 xamp vdd vss vbp vbn vcn tail dp dn vg iliref_amp
 xmirror vdd vg vcp asrc b c vref er iliref_mirror
-xbias vdd vss vbp vbn vcp vcn iliref_bias
+xbias vdd vss vbp vbn vcp vcn vg iliref_bias
 xstart vdd vss vg a vbp vbn dp dn er iliref_start
 xres ares b c k2res l1 l2 lp vref vss iliref_res
 xwires vss a b c k2 lp l1 l2 tail dp dn vg vcp vbp vbn vcn vref iliref_wires

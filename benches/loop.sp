@@ -15,7 +15,7 @@ rt0 t0 0 1k
 xcore vdd vss a b c k2 lp l1 l2 tail dp dn t0 t1 t2 t3 t4 iliref_core
 xamp vdd vss vbp vbn vcn tail dp dn vga iliref_amp
 xmirror vdd vg vcp a b c vref er iliref_mirror
-xbias vdd vss vbp vbn vcp vcn iliref_bias
+xbias vdd vss vbp vbn vcp vcn vg iliref_bias
 xstart vdd vss vg a vbp vbn dp dn er iliref_start
 xres a b c k2 l1 l2 lp vref vss iliref_res
 xwires vss a b c k2 lp l1 l2 tail dp dn vg vcp vbp vbn vcn vref iliref_wires
@@ -30,7 +30,7 @@ iinj 0 vg dc 0 ac 0
 * start-up that fix their state are seeded, and the rest follow them.
 .param ns_vref=0 ns_a=0 ns_b=0 ns_c=0 ns_k2=0 ns_tail=0 ns_dp=0 ns_dn=0 ns_vg=0 ns_vga=0
 + ns_vbp=0 ns_vbn=0 ns_vcp=0 ns_vcn=0 ns_xamp_out1=0 ns_xamp_mid=0 ns_xamp_nb=0
-+ ns_xamp_nc=0 ns_xbias_xp=0 ns_xbias_xn=0 ns_xbias_rs=0 ns_xbias_rsm=0
++ ns_xamp_nc=0 ns_xbias_su=0 ns_xbias_xn=0 ns_xbias_rs=0 ns_xbias_rsm=0
 + ns_xbias_xh=0 ns_xmirror_sa=0 ns_xmirror_sb1=0 ns_xmirror_sb2=0 ns_xmirror_sc=0
 + ns_xmirror_sr=0 ns_xstart_cd=0 ns_xstart_ct=0 ns_xstart_ds=0 ns_xstart_ib=0
 + ns_xstart_ibd=0 ns_xstart_kick=0 ns_xstart_run=0 ns_xstart_stuck=0
@@ -40,7 +40,7 @@ iinj 0 vg dc 0 ac 0
 + v(tail)={ns_tail} v(dp)={ns_dp} v(dn)={ns_dn} v(vg)={ns_vg} v(vga)={ns_vga}
 + v(vbp)={ns_vbp} v(vbn)={ns_vbn} v(vcp)={ns_vcp} v(vcn)={ns_vcn}
 + v(xamp.out1)={ns_xamp_out1} v(xamp.mid)={ns_xamp_mid} v(xamp.nb)={ns_xamp_nb}
-+ v(xamp.nc)={ns_xamp_nc} v(xbias.xp)={ns_xbias_xp} v(xbias.xn)={ns_xbias_xn}
++ v(xamp.nc)={ns_xamp_nc} v(xbias.su)={ns_xbias_su} v(xbias.xn)={ns_xbias_xn}
 + v(xbias.rs)={ns_xbias_rs} v(xbias.rsm)={ns_xbias_rsm} v(xbias.xh)={ns_xbias_xh}
 + v(xmirror.sa)={ns_xmirror_sa} v(xmirror.sb1)={ns_xmirror_sb1}
 + v(xmirror.sb2)={ns_xmirror_sb2} v(xmirror.sc)={ns_xmirror_sc}
@@ -79,8 +79,8 @@ set nets = ( $nets dp dn vg vga vbp vbn )
 set seeds = ( $seeds ns_dp ns_dn ns_vg ns_vga ns_vbp ns_vbn )
 set nets = ( $nets vcp vcn xamp.out1 xamp.mid xamp.nb xamp.nc )
 set seeds = ( $seeds ns_vcp ns_vcn ns_xamp_out1 ns_xamp_mid ns_xamp_nb ns_xamp_nc )
-set nets = ( $nets xbias.xp xbias.xn xbias.rs xbias.rsm xbias.xh xmirror.sa )
-set seeds = ( $seeds ns_xbias_xp ns_xbias_xn ns_xbias_rs ns_xbias_rsm ns_xbias_xh ns_xmirror_sa )
+set nets = ( $nets xbias.su xbias.xn xbias.rs xbias.rsm xbias.xh xmirror.sa )
+set seeds = ( $seeds ns_xbias_su ns_xbias_xn ns_xbias_rs ns_xbias_rsm ns_xbias_xh ns_xmirror_sa )
 set nets = ( $nets xmirror.sb1 xmirror.sb2 xmirror.sc xmirror.sr xstart.cd xstart.ct )
 set seeds = ( $seeds ns_xmirror_sb1 ns_xmirror_sb2 ns_xmirror_sc ns_xmirror_sr ns_xstart_cd ns_xstart_ct )
 set nets = ( $nets xstart.ds xstart.ib xstart.ibd xstart.kick xstart.run xstart.stuck )

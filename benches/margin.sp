@@ -37,7 +37,6 @@ set num_threads=1
 * CHECKED DEVICES
 * Exempt:
 *   xamp.xbt    triode reference of the folded cascode bias
-*   xbias.xpcr  drop that sets VCP, in triode or at its edge by design
 *   xbias.xncr  triode drop of the NMOS cascode bias
 *   xbias.xs    start-up kick, off in the running state
 *   xbias.xh1   start-up bias copy, only charges XC
@@ -46,7 +45,7 @@ set num_threads=1
 set nmos = ( xamp.xsp xamp.xsn xamp.xncp xamp.xncn xamp.xosc xamp.xos )
 set pmos = ( xamp.xt xamp.xbp xamp.xbp2 xamp.xlp xamp.xo )
 set nmos = ( $nmos xbias.xn2a xbias.xn2b xbias.xn2c xbias.xn2d xbias.xncp )
-set pmos = ( $pmos xbias.xp2 xbias.xpcn )
+set pmos = ( $pmos xbias.xp2 xbias.xpcn xbias.xsu )
 
 * One line for each mirror unit: its source and its cascode
 set pmos = ( $pmos xmirror.xsa xmirror.xca )
@@ -61,8 +60,8 @@ set probes = ( xpa xpb )
 * DIODE-CONNECTED DEVICES
 * In weak inversion at 105 C a diode's VGS can fall below the model's VDSAT of about 4.5 UT,
 * which says nothing about the diode.
-set nmos_diodes = ( xamp.xbd xamp.xbc xbias.xn1 xbias.xncn )
-set pmos_diodes = ( xamp.xln xbias.xp1 xbias.xpcp xbias.xpcl )
+set nmos_diodes = ( xamp.xbd xamp.xbc xbias.xn1 xbias.xncn xbias.xnu )
+set pmos_diodes = ( xamp.xln xbias.xp1 xbias.xpcp )
 
 * POWER-UP
 save v(vref) v(xdut.k2)

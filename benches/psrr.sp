@@ -20,7 +20,7 @@ rt0 t0 0 1k
 * start-up that fix their state are seeded, and the rest follow them.
 .param ns_vref=0 ns_a=0 ns_b=0 ns_c=0 ns_k2=0 ns_tail=0 ns_dp=0 ns_dn=0 ns_vg=0 ns_vbp=0
 + ns_vbn=0 ns_vcp=0 ns_vcn=0 ns_xamp_out1=0 ns_xamp_mid=0 ns_xamp_nb=0 ns_xamp_nc=0
-+ ns_xbias_xp=0 ns_xbias_xn=0 ns_xbias_rs=0 ns_xbias_rsm=0 ns_xbias_xh=0
++ ns_xbias_su=0 ns_xbias_xn=0 ns_xbias_rs=0 ns_xbias_rsm=0 ns_xbias_xh=0
 + ns_xmirror_sa=0 ns_xmirror_sb1=0 ns_xmirror_sb2=0 ns_xmirror_sc=0 ns_xmirror_sr=0
 + ns_xstart_cd=0 ns_xstart_ct=0 ns_xstart_ds=0 ns_xstart_ib=0 ns_xstart_ibd=0
 + ns_xstart_kick=0 ns_xstart_run=0 ns_xstart_stuck=0
@@ -31,7 +31,7 @@ rt0 t0 0 1k
 + v(xdut.vg)={ns_vg} v(xdut.vbp)={ns_vbp} v(xdut.vbn)={ns_vbn}
 + v(xdut.vcp)={ns_vcp} v(xdut.vcn)={ns_vcn} v(xdut.xamp.out1)={ns_xamp_out1}
 + v(xdut.xamp.mid)={ns_xamp_mid} v(xdut.xamp.nb)={ns_xamp_nb}
-+ v(xdut.xamp.nc)={ns_xamp_nc} v(xdut.xbias.xp)={ns_xbias_xp}
++ v(xdut.xamp.nc)={ns_xamp_nc} v(xdut.xbias.su)={ns_xbias_su}
 + v(xdut.xbias.xn)={ns_xbias_xn} v(xdut.xbias.rs)={ns_xbias_rs}
 + v(xdut.xbias.rsm)={ns_xbias_rsm} v(xdut.xbias.xh)={ns_xbias_xh}
 + v(xdut.xmirror.sa)={ns_xmirror_sa} v(xdut.xmirror.sb1)={ns_xmirror_sb1}
@@ -69,8 +69,8 @@ set nets = ( vref xdut.a xdut.b xdut.c xdut.k2 xdut.tail )
 set seeds = ( ns_vref ns_a ns_b ns_c ns_k2 ns_tail )
 set nets = ( $nets xdut.dp xdut.dn xdut.vg xdut.vbp xdut.vbn xdut.vcp )
 set seeds = ( $seeds ns_dp ns_dn ns_vg ns_vbp ns_vbn ns_vcp )
-set nets = ( $nets xdut.vcn xdut.xamp.out1 xdut.xamp.mid xdut.xamp.nb xdut.xamp.nc xdut.xbias.xp )
-set seeds = ( $seeds ns_vcn ns_xamp_out1 ns_xamp_mid ns_xamp_nb ns_xamp_nc ns_xbias_xp )
+set nets = ( $nets xdut.vcn xdut.xamp.out1 xdut.xamp.mid xdut.xamp.nb xdut.xamp.nc xdut.xbias.su )
+set seeds = ( $seeds ns_vcn ns_xamp_out1 ns_xamp_mid ns_xamp_nb ns_xamp_nc ns_xbias_su )
 set nets = ( $nets xdut.xbias.xn xdut.xbias.rs xdut.xbias.rsm xdut.xbias.xh xdut.xmirror.sa xdut.xmirror.sb1 )
 set seeds = ( $seeds ns_xbias_xn ns_xbias_rs ns_xbias_rsm ns_xbias_xh ns_xmirror_sa ns_xmirror_sb1 )
 set nets = ( $nets xdut.xmirror.sb2 xdut.xmirror.sc xdut.xmirror.sr xdut.xstart.cd xdut.xstart.ct xdut.xstart.ds )

@@ -3,7 +3,7 @@
 xcore VDD VSS A B C K2 LP L1 L2 TAIL DP DN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 iliref_core
 xamp VDD VSS VBP VBN VCN TAIL DP DN VG iliref_amp
 xmirror VDD VG VCP A B C VREF ER iliref_mirror
-xbias VDD VSS VBP VBN VCP VCN iliref_bias
+xbias VDD VSS VBP VBN VCP VCN VG iliref_bias
 xstart VDD VSS VG A VBP VBN DP DN ER iliref_start
 xres A B C K2 L1 L2 LP VREF VSS iliref_res
 xwires VSS A B C K2 LP L1 L2 TAIL DP DN VG VCP VBP VBN VCN VREF iliref_wires

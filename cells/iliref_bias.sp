@@ -1,5 +1,5 @@
 * Beta-multiplier bias with start-up for the Iliref op-amp and source cascodes
-.subckt iliref_bias VDD VSS VBP VBN VCP VCN
+.subckt iliref_bias VDD VSS VBP VBN VCP VCN VG
 
 * BETA MULTIPLIER
 XN1 VBN VBN VSS VSS sg13_lv_nmos w=4u l=2u ng=1          ; NMOS bias unit, weak inversion at 0.5 uA
@@ -13,17 +13,22 @@ XP1 VBP VBP VDD VDD sg13_lv_pmos w=4u l=2u ng=1           ; PMOS bias unit, 0.5 
 XP2 VBN VBP VDD VDD sg13_lv_pmos w=4u l=2u ng=1          ; 1:1 mirror into the NMOS diode
 
 * PMOS CASCODE BIAS
-* The drop from VDD to XP sets the source units' VSD. XPCR alone gives a drop that doubles
-* from -40 to 105 C, too little cold or too much hot at 1.05 V. The diode XPCL beside it
-* carries nothing cold and most of the branch current hot, which holds the drop at 0.29 to
-* 0.35 V over every corner. XRD below VDD takes the source units' degeneration drop off the
-* whole replica. Its PTAT current gives too little drop cold and too much hot, so it is
-* sized for 50 mV of margin on the source units at slow.
-XNCP VCP VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1         ; half unit, 0.25 uA
-XPCP VCP VCP XP VDD sg13_lv_pmos w=1u l=1u ng=1          ; cascode replica at the cascodes' density
-XPCR XP VCP XD VDD sg13_lv_pmos w=0.2u l=15u ng=1        ; strongly inverted, gate on VCP
-XPCL XP XP XD VDD sg13_lv_pmos w=4u l=4u ng=1            ; clamp when hot
-XRD VDD XD VDD rppd w=0.5u l=1230u b=0                    ; 640 kOhm, the units' drop and 60 mV more for the cold end
+* XSU is a tenth of a source unit on ten times its resistor, so it carries a tenth of the
+* units' current (VREF over ROUT) and drops what they drop. XNU and XNCP mirror that into
+* the replica, where XRD drops 3.3 times the units' drop. XPCP runs at the cascodes'
+* density, so the source units' VSD is XRD's drop less their own, about 0.26 V at every
+* corner and temperature. A flat VSD suits both ends of the range: the units' VDSAT is
+* 0.15 V at slow, and at ss, 105 C and 1.05 V (0.22 V) the VREF cascode needs the rest of
+* the room. XPCP and the cascodes have their n-wells on their sources, which takes the body
+* effect off their VSG and lifts VCP clear of XNCP's saturation voltage.
+* XSU follows VG, so the replica carries nothing while VG is held at VDD. VCP then floats
+* high with the cascodes off, and falls as soon as the core loop pulls VG down.
+XSU SU VG EU VDD sg13_lv_pmos w=1.6u l=8u ng=1          ; a tenth of a source unit, about 0.22 uA
+XRU VDD EU VDD rppd w=0.5u l=850u b=0                     ; 442 kOhm, ten times a unit's resistor
+XNU SU SU VSS VSS sg13_lv_nmos w=4u l=10u ng=1          ; long, as XNCP sees up to 0.6 V more than XNU
+XNCP VCP SU VSS VSS sg13_lv_nmos w=4u l=10u ng=1
+XPCP VCP VCP XD XD sg13_lv_pmos w=1u l=1u ng=1           ; cascode replica at the cascodes' density
+XRD VDD XD VDD rppd w=0.5u l=2770u b=0                    ; 1.44 MOhm, the units' drop and 0.26 V of VSD
 
 * NMOS CASCODE BIAS
 XPCN VCN VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1         ; half unit, 0.25 uA

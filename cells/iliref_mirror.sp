@@ -20,9 +20,11 @@ XSC SC VG EC VDD sg13_lv_pmos w=8u l=8u ng=1              ; half unit for the cu
 XSR SR VG ER VDD sg13_lv_pmos w=16u l=8u ng=2
 
 * CASCODES
-XCA A VCP SA VDD sg13_lv_pmos w=10u l=1u ng=1             ; gm/I near 20 /V, Vdsat under 0.15 V at slow
-XCB1 B VCP SB1 VDD sg13_lv_pmos w=10u l=1u ng=1
-XCB2 B VCP SB2 VDD sg13_lv_pmos w=10u l=1u ng=1
-XCC C VCP SC VDD sg13_lv_pmos w=5u l=1u ng=1
-XCR VREF VCP SR VDD sg13_lv_pmos w=10u l=1u ng=1
+* Each cascode has its n-well on its own source, so its VSG carries no body effect and VCP
+* sits high enough for the replica's sink at 1.05 V and 105 C.
+XCA A VCP SA SA sg13_lv_pmos w=10u l=1u ng=1             ; gm/I near 20 /V, Vdsat under 0.15 V at slow
+XCB1 B VCP SB1 SB1 sg13_lv_pmos w=10u l=1u ng=1
+XCB2 B VCP SB2 SB2 sg13_lv_pmos w=10u l=1u ng=1
+XCC C VCP SC SC sg13_lv_pmos w=5u l=1u ng=1
+XCR VREF VCP SR SR sg13_lv_pmos w=10u l=1u ng=1
 .ends iliref_mirror

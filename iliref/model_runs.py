@@ -279,7 +279,7 @@ def mirror_deck(includes, vdd, core):
         ".options method=gear reltol=1e-4 noinit",
         "",
         f"VSUPPLY VDD 0 PWL(0 0 {spice.SUPPLY_RAMP} {vdd:.6g})",
-        "xbias VDD 0 VBP VBN VCP VCN iliref_bias",
+        "xbias VDD 0 VBP VBN VCP VCN VG iliref_bias",
         "xmirror VDD VG VCP A B C VREF ER iliref_mirror",
         "xstart VDD 0 VG A VBP VBN DP DN ER iliref_start",
         "VVG VG 0 PWL(0 0 10u 0)",
