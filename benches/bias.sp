@@ -82,11 +82,11 @@ echo "vcp = $&vcp_end"
 echo "vcn = $&vcn_end"
 
 * SATURATION AT THE END OF THE RUN
-* Only the devices with a free drain are checked. XNCR runs in triode by design, and the
-* diode-connected ones cannot leave saturation.
+* Only the devices with a free drain are checked. The diode-connected ones cannot leave
+* saturation.
 let sat_min_mv = 1e6
 set sat_min_device = none
-foreach device xbias.xp2 xbias.xpcn xbias.xsu
+foreach device xbias.xp2 xbias.xpcn xbias.xsu xbias.xsn
   let vds = @n.{$device}.nsg13_lv_pmos[vds]
   let vdsat = @n.{$device}.nsg13_lv_pmos[vdss]
   let margin_mv = 1000 * (vds - vdsat)

@@ -37,7 +37,6 @@ set num_threads=1
 * CHECKED DEVICES
 * Exempt:
 *   xamp.xbt    triode reference of the folded cascode bias
-*   xbias.xncr  triode drop of the NMOS cascode bias
 *   xbias.xs    start-up kick, off in the running state
 *   xbias.xh1   start-up bias copy, only charges XC
 *   xbias.xl    start-up leak, off in the running state
@@ -45,7 +44,7 @@ set num_threads=1
 set nmos = ( xamp.xsp xamp.xsn xamp.xncp xamp.xncn xamp.xosc xamp.xos )
 set pmos = ( xamp.xt xamp.xbp xamp.xbp2 xamp.xlp xamp.xo )
 set nmos = ( $nmos xbias.xn2a xbias.xn2b xbias.xn2c xbias.xn2d xbias.xncp )
-set pmos = ( $pmos xbias.xp2 xbias.xpcn xbias.xsu )
+set pmos = ( $pmos xbias.xp2 xbias.xpcn xbias.xsu xbias.xsn )
 
 * One line for each mirror unit: its source and its cascode
 set pmos = ( $pmos xmirror.xsa xmirror.xca )
