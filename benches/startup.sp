@@ -1,15 +1,17 @@
-Iliref start-up: 10 us supply ramp from zero, 1 ms run, code 16
+Iliref start-up: supply ramp from zero, 10 us unless set, 1 ms run, code 16
 .include ../cells/iliref.sp
 
+.param ramp=10u
+
 * SUPPLY AND PINS
-vsup vsrc 0 pwl(0 0 10u {vdd})
+vsup vsrc 0 pwl(0 0 {ramp} {vdd})
 rsup vsrc vdd 10
 csup vdd vss 10p   $ supply decoupling beside the macro
 vss vss 0 0
 xdut vdd vss vref t0 t1 t2 t3 t4 iliref
 cload vref vss 1p
 
-vt4 t4s 0 pwl(0 0 10u {vdd})
+vt4 t4s 0 pwl(0 0 {ramp} {vdd})
 rt4 t4s t4 1k
 rt3 t3 0 1k
 rt2 t2 0 1k
