@@ -36,6 +36,7 @@ iinj 0 vg dc 0 ac 0
 + ns_xstart_ibd=0 ns_xstart_kick=0 ns_xstart_run=0 ns_xstart_stuck=0
 + ns_er=0 ns_xmirror_ea=0 ns_xmirror_eb1=0 ns_xmirror_eb2=0 ns_xmirror_ec=0 ns_xbias_xd=0
 + ns_xstart_qs=0 ns_xstart_sup=0 ns_xstart_hold=0 ns_xstart_holdb=0 ns_xstart_kp=0
++ ns_xstart_supb=0 ns_xstart_hn=0 ns_xstart_bon=0 ns_xstart_boff=0 ns_xstart_tm=0
 .nodeset v(vref)={ns_vref} v(a)={ns_a} v(b)={ns_b} v(c)={ns_c} v(k2)={ns_k2}
 + v(tail)={ns_tail} v(dp)={ns_dp} v(dn)={ns_dn} v(vg)={ns_vg} v(vga)={ns_vga}
 + v(vbp)={ns_vbp} v(vbn)={ns_vbn} v(vcp)={ns_vcp} v(vcn)={ns_vcn}
@@ -54,7 +55,9 @@ iinj 0 vg dc 0 ac 0
 + v(xmirror.ec)={ns_xmirror_ec} v(xbias.xd)={ns_xbias_xd}
 + v(xstart.qs)={ns_xstart_qs} v(xstart.sup)={ns_xstart_sup}
 + v(xstart.hold)={ns_xstart_hold} v(xstart.holdb)={ns_xstart_holdb}
-+ v(xstart.kp)={ns_xstart_kp}
++ v(xstart.kp)={ns_xstart_kp} v(xstart.supb)={ns_xstart_supb}
++ v(xstart.hn)={ns_xstart_hn} v(xstart.bon)={ns_xstart_bon}
++ v(xstart.boff)={ns_xstart_boff} v(xstart.tm)={ns_xstart_tm}
 
 .options method=gear reltol=1e-4
 .control
@@ -89,6 +92,8 @@ set nets = ( $nets er xmirror.ea xmirror.eb1 xmirror.eb2 xmirror.ec xbias.xd )
 set seeds = ( $seeds ns_er ns_xmirror_ea ns_xmirror_eb1 ns_xmirror_eb2 ns_xmirror_ec ns_xbias_xd )
 set nets = ( $nets xstart.qs xstart.sup xstart.hold xstart.holdb xstart.kp )
 set seeds = ( $seeds ns_xstart_qs ns_xstart_sup ns_xstart_hold ns_xstart_holdb ns_xstart_kp )
+set nets = ( $nets xstart.supb xstart.hn xstart.bon xstart.boff xstart.tm )
+set seeds = ( $seeds ns_xstart_supb ns_xstart_hn ns_xstart_bon ns_xstart_boff ns_xstart_tm )
 let index = 1
 foreach net $nets
   set seed = $seeds[$&index]

@@ -26,6 +26,7 @@ rt0 t0 0 1k
 + ns_xstart_kick=0 ns_xstart_run=0 ns_xstart_stuck=0
 + ns_er=0 ns_xmirror_ea=0 ns_xmirror_eb1=0 ns_xmirror_eb2=0 ns_xmirror_ec=0 ns_xbias_xd=0
 + ns_xstart_qs=0 ns_xstart_sup=0 ns_xstart_hold=0 ns_xstart_holdb=0 ns_xstart_kp=0
++ ns_xstart_supb=0 ns_xstart_hn=0 ns_xstart_bon=0 ns_xstart_boff=0 ns_xstart_tm=0
 .nodeset v(vref)={ns_vref} v(xdut.a)={ns_a} v(xdut.b)={ns_b} v(xdut.c)={ns_c}
 + v(xdut.k2)={ns_k2} v(xdut.tail)={ns_tail} v(xdut.dp)={ns_dp} v(xdut.dn)={ns_dn}
 + v(xdut.vg)={ns_vg} v(xdut.vbp)={ns_vbp} v(xdut.vbn)={ns_vbn}
@@ -46,7 +47,9 @@ rt0 t0 0 1k
 + v(xdut.xmirror.ec)={ns_xmirror_ec} v(xdut.xbias.xd)={ns_xbias_xd}
 + v(xdut.xstart.qs)={ns_xstart_qs} v(xdut.xstart.sup)={ns_xstart_sup}
 + v(xdut.xstart.hold)={ns_xstart_hold} v(xdut.xstart.holdb)={ns_xstart_holdb}
-+ v(xdut.xstart.kp)={ns_xstart_kp}
++ v(xdut.xstart.kp)={ns_xstart_kp} v(xdut.xstart.supb)={ns_xstart_supb}
++ v(xdut.xstart.hn)={ns_xstart_hn} v(xdut.xstart.bon)={ns_xstart_bon}
++ v(xdut.xstart.boff)={ns_xstart_boff} v(xdut.xstart.tm)={ns_xstart_tm}
 
 .options method=gear reltol=1e-4
 .control
@@ -81,6 +84,8 @@ set nets = ( $nets xdut.er xdut.xmirror.ea xdut.xmirror.eb1 xdut.xmirror.eb2 xdu
 set seeds = ( $seeds ns_er ns_xmirror_ea ns_xmirror_eb1 ns_xmirror_eb2 ns_xmirror_ec ns_xbias_xd )
 set nets = ( $nets xdut.xstart.qs xdut.xstart.sup xdut.xstart.hold xdut.xstart.holdb xdut.xstart.kp )
 set seeds = ( $seeds ns_xstart_qs ns_xstart_sup ns_xstart_hold ns_xstart_holdb ns_xstart_kp )
+set nets = ( $nets xdut.xstart.supb xdut.xstart.hn xdut.xstart.bon xdut.xstart.boff xdut.xstart.tm )
+set seeds = ( $seeds ns_xstart_supb ns_xstart_hn ns_xstart_bon ns_xstart_boff ns_xstart_tm )
 let index = 1
 foreach net $nets
   set seed = $seeds[$&index]

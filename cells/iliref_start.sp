@@ -38,9 +38,29 @@ XQD QS VDD VDD VSS sg13_lv_nmos w=40u l=1u ng=1       ; wide, weak inversion
 XQP SUP VSS QS VDD sg13_lv_pmos w=0.3u l=20u ng=1     ; long and narrow, so it runs with some overdrive at 30 nA
 XQN SUP VBN VSS VSS sg13_lv_nmos w=1u l=8u ng=1       ; 1/16 of an NMOS bias unit, about 30 nA
 XCS SUP VSS cap_cmim w=5.77u l=5.77u                   ; 50 fF: filters the detector, and without it the latch's edge stalled the solver at slow
-XQF SUP HOLD QS VDD sg13_lv_pmos w=0.3u l=20u ng=1    ; hysteresis, and SUP well clear of the inverter once released
-XHP HOLD SUP VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1
-XHN HOLD SUP VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
+XQF SUP SUPB QS VDD sg13_lv_pmos w=0.3u l=20u ng=1    ; hysteresis, and SUP well clear of the inverter once released
+XHP SUPB SUP VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1
+XHN SUPB SUP VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
+
+* OP-AMP TIMER
+* After a fast supply ramp the op-amp's sink gate NB charges for several us from one bias
+* copy, and until then its cascode gate NC sits near VDD, DP and DN ride up to TAIL and the
+* pair has no gain. Released in that state at slow, VG fell to 0.29 V and VREF peaked 35%
+* high. The hold therefore also waits for TM, which counts from the moment the bias
+* carries current, so on a slow ramp it has run out before the supply detector releases.
+XBI BON VBP VDD VDD sg13_lv_pmos w=0.5u l=8u ng=1     ; 1/32 of a PMOS bias unit
+XBL BON VSS VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1    ; off-state leak only
+XOP BOFF BON VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1
+XON BOFF BON VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
+XTC TM VBP VDD VDD sg13_lv_pmos w=1u l=8u ng=1        ; 1/16 of a PMOS bias unit, about 20 nA at slow
+XTR TM BOFF VSS VSS sg13_lv_nmos w=0.3u l=4u ng=1     ; long, so its leakage at fast and 105 C stays far under XTC
+XTM TM VSS cap_cmim w=11.5u l=11.5u                    ; 0.2 pF, 5 us to the NAND's threshold at slow
+
+* HOLD = not (SUP and TM)
+XNP1 HOLD SUP VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1
+XNP2 HOLD TM VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1     ; long, to limit the current while TM crosses
+XNN1 HOLD SUP HN VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
+XNN2 HN TM VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1
 XBP HOLDB HOLD VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1
 XBN HOLDB HOLD VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
 
