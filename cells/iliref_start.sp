@@ -32,7 +32,7 @@ XCR RUN VSS cap_cmim w=2.6u l=2.6u                     ; 10 fF sets the edge, wh
 * Until the supply is high enough for the op-amp, its second stage cannot lift VG against
 * its own sink, and the core follows the ramp. SUP rises once XQD and XQP together outrun
 * the sink XQN. XQD adds most where the op-amp needs most room (ss at -40 C) and XQP's
-* overdrive most at ff and 105 C, so the hold ends near 0.87 V at slow, 0.68 V at tt and
+* overdrive most at ff and 105 C, so SUP rises near 0.87 V at slow, 0.68 V at tt and
 * 0.56 V at fast.
 XQD QS VDD VDD VSS sg13_lv_nmos w=40u l=1u ng=1       ; wide, weak inversion
 XQP SUP VSS QS VDD sg13_lv_pmos w=0.3u l=20u ng=1     ; long and narrow, so it runs with some overdrive at 30 nA
@@ -54,7 +54,7 @@ XOP BOFF BON VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1
 XON BOFF BON VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
 XTC TM VBP VDD VDD sg13_lv_pmos w=1u l=8u ng=1        ; 1/16 of a PMOS bias unit, about 20 nA at slow
 XTR TM BOFF VSS VSS sg13_lv_nmos w=0.3u l=4u ng=1     ; long, so its leakage at fast and 105 C stays far under XTC
-XTM TM VSS cap_cmim w=11.5u l=11.5u                    ; 0.2 pF, 5 us to the NAND's threshold at slow
+XTM TM VSS cap_cmim w=11.5u l=11.5u                    ; 0.2 pF, 3.4 us to the NAND's threshold at slow and 1.5 us at fast
 
 * HOLD = not (SUP and TM)
 XNP1 HOLD SUP VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1
