@@ -48,15 +48,13 @@ XHN SUPB SUP VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
 * pair has no gain. Released in that state at slow, VG fell to 0.29 V and VREF peaked 35%
 * high. The hold therefore also waits for TM, which counts from the moment the bias
 * carries current, so on a slow ramp it has run out before the supply detector releases.
-* XTC runs in triode once TM is up, and its gate couples the supply ripple across it
-* into VBP. At 1u x 8u that cost 2.7 dB of supply rejection at 1 MHz, so the copies are small.
-XBI BON VBP VDD VDD sg13_lv_pmos w=0.15u l=2.4u ng=1  ; 1/32 of a PMOS bias unit
+XBI BON VBP VDD VDD sg13_lv_pmos w=0.5u l=8u ng=1     ; 1/32 of a PMOS bias unit
 XBL BON VSS VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1    ; off-state leak only
 XOP BOFF BON VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1
 XON BOFF BON VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
-XTC TM VBP VDD VDD sg13_lv_pmos w=0.3u l=2.4u ng=1   ; 1/16 of a PMOS bias unit, about 20 nA at slow, small gate (see below)
+XTC TM VBP VDD VDD sg13_lv_pmos w=1u l=8u ng=1        ; 1/16 of a PMOS bias unit, about 20 nA at slow
 XTR TM BOFF VSS VSS sg13_lv_nmos w=0.3u l=4u ng=1     ; long, so its leakage at fast and 105 C stays far under XTC
-XTM TM VSS cap_cmim w=11.5u l=11.5u                    ; 0.2 pF, 3.6 us to the NAND's threshold at slow and 1.3 us at fast
+XTM TM VSS cap_cmim w=11.5u l=11.5u                    ; 0.2 pF, 3.4 us to the NAND's threshold at slow and 1.5 us at fast
 
 * HOLD = not (SUP and TM)
 XNP1 HOLD SUP VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1
