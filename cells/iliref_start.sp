@@ -54,7 +54,7 @@ XOP BOFF BON VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1
 XON BOFF BON VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
 XTC TM VBP VDD VDD sg13_lv_pmos w=1u l=8u ng=1        ; 1/16 of a PMOS bias unit, about 20 nA at slow
 XTR TM BOFF VSS VSS sg13_lv_nmos w=0.3u l=4u ng=1     ; long, so its leakage at fast and 105 C stays far under XTC
-XTM TM VSS cap_cmim w=11.5u l=11.5u                    ; 0.2 pF, 3.4 us to the NAND's threshold at slow and 1.5 us at fast
+XTM TM VSS cap_cmim w=16.3u l=16.3u                    ; 0.4 pF: at 0.2 pF a 1 us ramp at ff, 105 C, 1.05 V peaked 64% high in a mismatch sample
 
 * HOLD = not (SUP and TM)
 XNP1 HOLD SUP VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1
