@@ -220,34 +220,72 @@ l=0.3u 50.1 and 49.6 mV: the two cases add to about 100 mV whatever the copy, so
 crossing needs more room between TAIL and VSS (sink degeneration, or sinks or a pair with a
 lower VDSAT) and stays on the pending list.
 
+The sinks' degeneration then went from 30 to 27 kOhm, and the resistors under the sink
+copy and the cascode bias copy from 90 to 81 kOhm, so SP, NB and DP fall together. The
+pair reads 55.7 mV at ff, 105 C, 1.32 V with wcs, and the sinks keep 52.0 mV at ff,
+105 C, 1.05 V with bcs. The cost, from a scratch Monte Carlo of ``benches/amp.sp`` at tt
+(16 seeds, the same for both): input offset sigma 0.194 to 0.199 mV, about 1.95 mV at
+VREF, and noise at fast 72.04 to 72.25 uV rms. 25 kOhm gave the pair 60.2 mV but 5% more
+offset and 72.42 uV, so 27 kOhm was kept.
+
 Cascode bias of the source units
 --------------------------------
 
-The mirror cascodes' gate VCP lies one cascode VSG below XP, where XPCP is a copy at the
-cascodes' density, so the drop from VDD to XP sets the source units' VSD. At 1.05 V only
-about 0.6 V is left between VDD and VREF for a source unit and its cascode, and at ss and
-105 C that VSD must stay between 0.26 and 0.39 V. XPCR (w=0.2u, l=15u, gate on VCP) runs
-strongly inverted, and its drop alone doubles from -40 to 105 C. The diode XPCL (w=4u,
-l=4u) beside it carries nothing when cold and three quarters of the branch current at fast
-and hot, which holds the drop at 0.29 to 0.35 V and the source units' VSD at 0.26 to
-0.35 V over the five cases. VCP stays referred to VDD, so a supply step moves the cascodes'
-VSD and not the source units'.
+The mirror cascodes' gate VCP lies one cascode VSG below XD, where XPCP is a copy at the
+cascodes' density, so the drop from VDD to XD less the units' own degeneration drop sets
+the source units' VSD. Each source unit sits on its own rppd (44.2 kOhm, 17 standard
+elements, twice that under the half unit), which drops about 0.1 V, VREF times R over
+ROUT, so that drop is flat over temperature and the rppd corners. The resistors are drawn
+over an n-well on VDD.
 
-Each source unit now sits on its own rppd degeneration (44.2 kOhm, 17 standard elements,
-twice that under the half unit), which drops about 0.1 V, VREF times R over ROUT, so the
-drop holds over temperature and the rppd corners. The replica follows it through XRD
-(640 kOhm) between VDD and XPCR and XPCL. XRD carries the bias generator's PTAT current,
-so its drop is short cold and long hot, and it is sized for margin on the source units at
-slow, where they keep 69 mV; the cascodes keep 170 mV or more at tt, slow and fast (margin
-bench, scratch run). The resistors are drawn over an n-well on VDD.
+The replica's drop now comes from a copy of the units' own current. XSU (w=1.6u, l=8u,
+gate on VG) is a tenth of a source unit on ten times its resistor (XRU, 442 kOhm), so it
+carries a tenth of the units' current, about 0.23 uA at tt, and drops what they drop.
+XNU and XNCP (4u/10u, long because XNCP sees up to 0.6 V more VDS than XNU) mirror it into
+the replica, where XRD (1.44 MOhm, 3.26 times XRU) drops the units' drop and their VSD
+together. The units' VSD is then 0.23 to 0.29 V at every corner and crossing. A flat VSD
+suits both ends of the range: the units' VDSAT is 0.15 V at slow, and at ss, 105 C and
+1.05 V (0.22 V) the VREF cascode needs the rest of the room. The cascodes and XPCP have
+their n-wells on their own sources, which takes about 50 mV of body effect off their VSG
+and lifts VCP clear of XNCP's saturation voltage. In the layout each cascode then needs a
+well of its own, 1.8 um from its neighbours.
 
-Two first cuts failed:
+XSU follows VG, so the replica carries nothing while the start-up holds VG at VDD. VCP
+then floats high with the cascodes off and falls as soon as the loop pulls VG down; no
+start-up, dip or trim run has stopped there.
 
-- XRD in series between XP and XPCP moved VCP by only 10 mV, because XPCR's gate sits on
-  VCP and its triode drop shrank by the rest. Below XPCR and XPCL the whole replica moves.
-- At 0.15 V of degeneration (67.6 kOhm) the source units kept 10 to 41 mV at slow with
-  600 to 960 kOhm in XRD, while the cascodes fell to 87 mV at fast. 0.1 V leaves room at
-  both ends.
+The NMOS cascode bias sets the second-stage sink's VDS under a cascode that has only VG
+above it (0.39 V at ss, 105 C and 1.05 V). Its former triode device gave 0.13 V cold and
+0.28 V hot, which squeezed XOSC when hot. XRN (364 kOhm) now carries XPCN's PTAT current
+and a flat part from XSN, a sixteenth of a source unit on sixteen times its resistor, so
+XN runs from 0.12 V cold to 0.19 V hot.
+
+Before, the replica took the units' drop through XRD (640 kOhm) on the bias generator's
+PTAT current, which doubled from -40 to 105 C while the units' drop stayed flat, and
+behind it a strongly inverted XPCR and a clamp diode XPCL held the drop at 0.29 to
+0.35 V. At ss, 105 C and 1.05 V with low-resistance rppd the VCP sink XNCP fell to
+-67.3 mV of margin, the VREF cascode to -52.9 mV and the second stage's cascode to
+-48.7 mV. ``signoff sim runs/crossings.toml margin --corner
+ff_hot_low,ss_bcs,ff_wcs,ss_hot_bcs`` (extracted core), least VDS over VDSAT in mV:
+
+=================  ====================  ==============  ==============  ==============
+crossing           least                 XNCP            XCR             XOSC
+=================  ====================  ==============  ==============  ==============
+ff, 105 C, 1.05 V  -11.0 -> 50.0 (XSR)   -5.0 -> 260.0   -11.0 -> 167.9  100.8 -> 185.4
+ss, -40 C, 1.05 V  73.6 -> 58.9 (XOS)    83.6 -> 129.0   141.6 -> 144.0  96.7 -> 111.6
+ff, 105 C, 1.32 V  49.0 -> 55.7 (pair)   199.5 -> 520.1  205.8 -> 427.8  406.8 -> 470.1
+ss, 105 C, 1.05 V  -67.3 -> 40.0 (XSR)   -67.3 -> 122.7  -52.9 -> 61.1   -48.7 -> 45.1
+=================  ====================  ==============  ==============  ==============
+
+Two pairs stay short at ss, 105 C and 1.05 V with low-resistance rppd. XSR and XCR are in
+series between ER and VREF, 1.05 - 0.105 - 0.466 = 0.479 V, and their VDSATs add to
+0.38 V, so about 100 mV is left to share (61.1 mV to XCR, 40.0 mV to XSR). XOSC and XOS
+share VG = 0.386 V, and their VDSATs (0.148 and 0.145 V) are at the weak-inversion floor,
+which leaves about 94 mV (45.1 and 50.8 mV). Both need devices with a smaller VDSAT or
+more rail, and stay on the pending list. At the corners sat_margin reads 63.5, 58.7 and
+60.8 mV at tt, slow and fast (XOS, XOS, XSP), from 70.3, 63.1 and 60.6; the new copies
+cost 0.27 uA at tt and about 4 dB of the loop's gain margin (17.9 dB at fast), since VG
+now also reaches VCP and VCN through XSU and XSN.
 
 Start-up of the core loop
 -------------------------
@@ -266,6 +304,15 @@ its pair has no room above A, and its second stage cannot lift VG against its ow
 A supply detector (XQD and XQP against a 30 nA copy of the bias) holds the core off until
 then. While it holds, VG is tied to VDD and the path on DP draws its 0.25 uA, so OUT1 sits
 low and VG does not fall when the hold ends. The kick waits for the end of the hold.
+
+The hold also waits for the op-amp's own bias. After a fast supply ramp its sink gate NB
+(about 6 pF, charged from one bias copy) takes several microseconds, and until then its
+cascode gate NC sits near VDD, DP and DN ride up to TAIL and the pair has no gain. A timer
+TM (a sixteenth of a PMOS bias unit into 0.4 pF) starts when the bias carries current
+(BON, a 1/32 copy, through an inverter to the reset XTR), and HOLD is the NAND of SUP and
+TM. On a 10 us ramp the count is mostly over before the supply detector releases; on a
+1 us ramp the timer ends the hold. TM always charges to VDD, so the timer adds no stuck
+state, and a dip restarts it.
 
 Start-up overshoot
 ~~~~~~~~~~~~~~~~~~
@@ -323,6 +370,41 @@ within 14.0 us. The 40 trimmed samples of the mismatch_yield row (``signoff sim
 signoff/iliref.toml trim --corner slow --samples 40``) all landed, with codes 25 to 30 and
 errors of -1.37 to +1.35 mV.
 
+A 1 us ramp
+~~~~~~~~~~~
+
+A supply that comes up in 1 us overshot by 35% at slow (VREF 614 mV at 4 us against
+454.7 mV): the detector released the hold at 1.3 us, the op-amp came alive only at about
+4.5 us, and in between its second-stage sink pulled VG down to 0.29 V. At the crossings the
+same ramp gave 102% at ff, 105 C, 1.05 V with bcs and 60% at ss, -40 C, 1.05 V with bcs.
+The timer above mends it. The startup bench takes its ramp as a deck parameter
+(``ramp``, 10 us by default), and the project rows startup_fast, startup_fast_overshoot
+and bias_startup_fast run it at 1 us at every corner. Before (the tree without the timer)
+and after, from ``signoff sim signoff/iliref.toml startup --corner tt,slow,fast`` and
+``signoff sim runs/crossings.toml startup --corner ff_hot_low,ss_bcs,ff_wcs`` on the
+schematic blocks with the extracted core:
+
+==================  ===============  ===================  ==================
+case, ramp          settle (us)      overshoot (%)        bias settle (us)
+==================  ===============  ===================  ==================
+tt, 10 us           13.25 -> 17.89   0.00001 -> 0.077     9.54 -> 14.41
+slow, 10 us         26.26 -> 31.30   0.0019 -> 0.0013     21.93 -> 27.03
+fast, 10 us         12.45 -> 12.65   0.00001 -> 0.00002   9.46 -> 9.50
+tt, 1 us            12.91 -> 19.71   0.004 -> 0.041       9.33 -> 16.24
+slow, 1 us          9.52 -> 35.64    35.49 -> 0.0021      3.09 -> 31.35
+fast, 1 us          10.93 -> 14.17   0.00001 -> 0.105     1.12 -> 1.12
+ff_hot_low, 1 us    8.67 -> 13.23    102.3 -> 0.057       1.11 -> 1.12
+ss_bcs, 1 us        8.38 -> 24.59    59.97 -> 0.137       2.44 -> 21.63
+ff_wcs, 1 us        16.41 -> 19.18   0 -> 0               1.21 -> 1.21
+==================  ===============  ===================  ==================
+
+The 10 us ramp settles about 5 us later at tt and slow, and dip_recovery rose to 16.4,
+24.1 and 6.5 us at tt, slow and fast, since the timer restarts after a dip. Ten mismatch
+samples at ff, 105 C, 1.05 V with bcs and a 1 us ramp (``signoff sim runs/crossings.toml
+startup --corner ff_hot_low --samples 10 --at ramp=1u``) all powered up, with overshoot
+0.036 to 0.076% and settling in 11.7 to 13.9 us. The whole-macro figures after the cascode
+bias change are in the README.
+
 Ports that differ from the plan
 -------------------------------
 
@@ -334,6 +416,8 @@ iliref_mirror  VDD VG VCP A B C VREF ER                        half a source uni
                                                                degeneration node, for the start-up replica
 iliref_res     A B C K2 L1 L2 LP VREF VSS                      R3 and R3/2 into C
 iliref_amp     VDD VSS VBP VBN VCN TAIL DP DN VG               no VCP, since the first stage has no PMOS cascodes
+iliref_bias    VDD VSS VBP VBN VCP VCN VG                      VG, for the copies of the source-unit current
+                                                               in the cascode bias
 iliref_start   VDD VSS VG A VBP VBN DP DN ER                   bias for the comparator, detector and kick, and
                                                                the folding nodes the kick and the hold act on
 =============  ==============================================  ===============================================
@@ -1364,3 +1448,38 @@ Newton operating point after the start-up's hold
   Newton operating point failed at slow: the detector's latch and the hold's gates were
   not among the seeded nets, and neither were the source units' degeneration nodes. Fix:
   both benches seed them from the power-up as well.
+
+Cascode replica copy with the former stack kept
+  The first copy of the source-unit current ran at an eighth of a unit with XPCR and XPCL
+  still in the replica. The flat copy current was 1.8 times the former PTAT current when
+  cold, the replica stack stood too tall, and XNCP went into triode (VCP at 43 mV at ss,
+  -40 C, 1.05 V with bcs). A strongly inverted narrow XPCP in their place made the units'
+  VSD smallest when cold, the wrong way round, because its overdrive rose with
+  temperature. Fix: the copy at a tenth, XPCR and XPCL removed, XPCP at the cascodes'
+  density, and the whole drop in XRD.
+
+Short mirror under the replica
+  XNU and XNCP at 2u/2u ran in deep weak inversion, and at fast and 1.32 V XNCP, with VCP
+  at 0.6 V against 0.12 V on XNU, carried 37% more than XNU, which inflated XRD's drop.
+  Fix: both at 4u/10u.
+
+PTAT drop under the second stage's cascode
+  XRN on XPCN's PTAT current alone, in place of the triode XNCR, still rose too fast with
+  temperature (XOSC 22 mV at ss, 105 C, 1.05 V with bcs, XOS at its limit at slow). Fix:
+  a flat part from XSN, a sixteenth of a source unit.
+
+Hold released before the op-amp's bias
+  A 1 us ramp overshot by 35% at slow, 102% at ff, 105 C, 1.05 V with bcs and 60% at ss,
+  -40 C, 1.05 V with bcs, because the supply detector released the hold while the
+  op-amp's sink gate was still charging. Fix: the hold also waits for a timer that counts
+  from the moment the bias carries current. Its first reset followed the supply detector,
+  so the count began only at the release and the 10 us ramp settled 5 us later (tt 18.3,
+  slow 31.2 us); it now resets while the bias is off.
+
+Timer copies and supply rejection
+  The timer's copy XTC (1u x 8u) couples supply ripple into VBP across TM's capacitor,
+  and supply rejection at 1 MHz fell from 19.5 to 16.8 dB at tt (10 kHz did not move).
+  Small copies (0.3u x 2.4u) gave most of it back but shortened the timer, and a 1 us
+  ramp at ff, 105 C, 1.05 V with bcs then overshot by 39.5%, so the 1u x 8u copy stays and
+  the 1 MHz loss with it. At 0.2 pF five of ten mismatch samples at that crossing
+  overshot by 10 to 64% on a 1 us ramp; the timer runs on 0.4 pF.
