@@ -10,7 +10,7 @@ export PDK = ihp-sg13g2
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES = function codes trim drift model diode line psrr startup loop ladder margin noise
 
-.PHONY: all model model-fit model-grid model-mismatch test pytest signoff dtmost dtmost-geometry drift-codes drift-samples attribution sheet-sensitivity process-drift crossings noise-breakdown datasheet blocks tt layout extracted rules plot clean
+.PHONY: all model model-fit model-grid model-mismatch test pytest signoff dtmost dtmost-geometry drift-codes drift-samples attribution attribution-bias sheet-sensitivity process-drift crossings noise-breakdown datasheet blocks tt layout extracted rules plot clean
 
 all: model
 
@@ -97,6 +97,27 @@ attribution:
 	done
 	$(PYTHON) -m iliref.attribution build/records/attribution > build/records/attribution.txt
 	@cat build/records/attribution.txt
+
+# The bias and start-up group split by function, ten trimmed samples at fast each. A
+# part is a name and the devices whose mismatch it keeps.
+BIAS_PARTS = beta=iliref_bias.xn1,iliref_bias.xn2a,iliref_bias.xn2b,iliref_bias.xn2c,iliref_bias.xn2d,iliref_bias.xrs1,iliref_bias.xrs2,iliref_bias.xp1,iliref_bias.xp2 \
+             cascode=iliref_bias.xsu,iliref_bias.xru,iliref_bias.xnu,iliref_bias.xncp,iliref_bias.xpcp,iliref_bias.xrd,iliref_bias.xpcn,iliref_bias.xncn,iliref_bias.xsn,iliref_bias.xrsn,iliref_bias.xrn \
+             bias_startup=iliref_bias.xs,iliref_bias.xh1,iliref_bias.xc,iliref_bias.xl \
+             replica=iliref_start.xrep,iliref_start.xds,iliref_start.xoff \
+             kick=iliref_start.xib,iliref_start.xis,iliref_start.xibd,iliref_start.xisd \
+             start_logic=iliref_start.xct,iliref_start.xcd,iliref_start.xca,iliref_start.xmd,iliref_start.xma,iliref_start.xlp,iliref_start.xln,iliref_start.xcr,iliref_start.xqd,iliref_start.xqp,iliref_start.xqn,iliref_start.xcs,iliref_start.xqf,iliref_start.xhp,iliref_start.xhn,iliref_start.xbi,iliref_start.xbl,iliref_start.xop,iliref_start.xon,iliref_start.xtc,iliref_start.xtr,iliref_start.xtm,iliref_start.xnp1,iliref_start.xnp2,iliref_start.xnn1,iliref_start.xnn2,iliref_start.xbp,iliref_start.xbn,iliref_start.xhs,iliref_start.xkp1,iliref_start.xkp2,iliref_start.xkn1,iliref_start.xkn2 \
+             bias=bias
+attribution-bias:
+	@mkdir -p build/records
+	@for part in $(BIAS_PARTS); do \
+	  name=$${part%%=*}; devices=$${part#*=}; \
+	  MISMATCH_GROUPS=$$devices signoff sim signoff/iliref.toml drift --corner fast --samples 10 -j 4 \
+	    --out build/records/attribution_bias/$$name > build/records/attribution_bias_$$name.log 2>&1; \
+	  [ $$? -le 1 ] || { echo "attribution-bias: the $$name run failed"; exit 1; }; \
+	done
+	$(PYTHON) -m iliref.attribution build/records/attribution_bias \
+	  --groups beta,cascode,bias_startup,replica,kick,start_logic,bias > build/records/attribution_bias.txt
+	@cat build/records/attribution_bias.txt
 
 # signoff sim exits with 1 when a row misses, which the crossings record lists, so only a
 # higher status stops the target.
