@@ -1,5 +1,6 @@
 import importlib.util
 import math
+import shutil
 from pathlib import Path
 
 import pytest
@@ -18,6 +19,7 @@ def test_overshoot_of_known_curve():
     figures = plots.startup_figures(data, "case")
     assert figures["end_mv"] == pytest.approx(400.0)
     assert figures["overshoot_mv"] == pytest.approx(200.0)
+    assert figures["overshoot_pct"] == pytest.approx(50.0)
     assert figures["peak_us"] == pytest.approx(5.0)
     assert figures["settle_us"] == pytest.approx(8.0)
 
@@ -25,6 +27,71 @@ def test_overshoot_of_known_curve():
 def test_startup_header_must_match():
     with pytest.raises(plots.DataError):
         plots.read_columns(CASES / "startup_good.dat", 3, names=("time", "v(vdd)", "v(vref)"))
+
+
+def startup_runs(tmp_path):
+    shutil.copytree(CASES / "startup_runs", tmp_path / "runs")
+    return tmp_path / "runs"
+
+
+def test_startup_at_both_ramps():
+    ramps = plots.startup_data(CASES / "startup_runs", "tt")
+    assert [folder.name for folder in (ramps["10u"]["folder"], ramps["1u"]["folder"])] == ["tt", "tt_ramp_1u"]
+    slow, fast = ramps["10u"]["figures"], ramps["1u"]["figures"]
+    assert (slow["overshoot_mv"], slow["peak_us"], slow["settle_us"]) == pytest.approx((200.0, 5.0, 8.0))
+    assert (fast["overshoot_mv"], fast["peak_us"], fast["settle_us"]) == pytest.approx((40.0, 3.0, 5.0))
+    assert fast["overshoot_pct"] == pytest.approx(10.0)
+    assert fast["end_mv"] == pytest.approx(400.0)
+    assert ramps["1u"]["conditions"] == (1.2, 27.0)
+
+
+def test_missing_fast_ramp_fails(tmp_path):
+    runs = startup_runs(tmp_path)
+    shutil.rmtree(runs / "spec" / "startup" / "tt_ramp_1u")
+    with pytest.raises(plots.DataError, match=r"0 folders for corner tt at the 1 us ramp.*folders of tt: tt\)"):
+        plots.startup_folders(runs, "tt")
+
+
+@pytest.mark.parametrize(("source", "extra", "ramp"), [("tt", "tt_temp_27", "10 us"), ("tt_ramp_1u", "tt_ramp_1u_vdd_1.2", "1 us")])
+def test_two_folders_for_one_ramp_fail(tmp_path, source, extra, ramp):
+    runs = startup_runs(tmp_path)
+    bench_dir = runs / "spec" / "startup"
+    shutil.copytree(bench_dir / source, bench_dir / extra)
+    with pytest.raises(plots.DataError, match=f"2 folders for corner tt at the {ramp} ramp.*{extra}"):
+        plots.startup_folders(runs, "tt")
+
+
+def test_other_corners_and_ramps_are_no_candidates(tmp_path):
+    runs = startup_runs(tmp_path)
+    bench_dir = runs / "spec" / "startup"
+    for name in ("ttx", "slow", "slow_ramp_1u", "tt_ramp_100u"):
+        (bench_dir / name).mkdir()
+    folders = plots.startup_folders(runs, "tt")
+    assert {ramp: folder.name for ramp, folder in folders.items()} == {"10u": "tt", "1u": "tt_ramp_1u"}
+
+
+def test_deck_ramp_must_match_folder(tmp_path):
+    runs = startup_runs(tmp_path)
+    bench_dir = runs / "spec" / "startup"
+    shutil.copy(bench_dir / "tt" / "run.sp", bench_dir / "tt_ramp_1u" / "run.sp")
+    with pytest.raises(plots.DataError, match="not 1 us"):
+        plots.startup_data(runs, "tt")
+
+
+def test_startup_log_must_agree_with_curve(tmp_path):
+    runs = startup_runs(tmp_path)
+    log = runs / "spec" / "startup" / "tt_ramp_1u" / "run.log"
+    log.write_text(log.read_text().replace("overshoot_pct = 10", "overshoot_pct = 20"))
+    with pytest.raises(plots.DataError, match="overshoot_pct"):
+        plots.startup_data(runs, "tt")
+
+
+def test_spice_number():
+    assert plots.spice_number("1u", "case") == pytest.approx(1e-6)
+    assert plots.spice_number("10U", "case") == pytest.approx(1e-5)
+    assert plots.spice_number("2meg", "case") == pytest.approx(2e6)
+    with pytest.raises(plots.DataError):
+        plots.spice_number("1 us", "case")
 
 
 # NOISE

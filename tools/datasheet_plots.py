@@ -15,6 +15,8 @@ NOISE_SPOTS_HZ = (10, 1e3)
 NOISE_BANDS_HZ = ((0.1, 10), (10, 1e5))
 SETTLED_FROM_S = 950e-6  # the start-up deck's end value is its average over the last 50 us
 SETTLE_BAND = 0.01
+RAMPS = {"10u": "10 us", "1u": "1 us"}  # the bench's own ramp first, then that of the fast rows
+BENCH_RAMP = "10u"  # of a folder whose name sets no ramp
 PNG_SIZE_IN = (6, 4)
 PNG_DPI = 100
 
@@ -27,6 +29,10 @@ _CODE = re.compile(r"^code (\d+): (\S+) mV$")
 _TROUBLE = re.compile(r"error|failed|timestep too small|aborted|singular", re.IGNORECASE)
 _TEMP = re.compile(r"^\.temp\s+(\S+)\s*$", re.MULTILINE | re.IGNORECASE)
 _VDD = re.compile(r"^\.param\s+vdd\s*=\s*(\S+)\s*$", re.MULTILINE | re.IGNORECASE)
+_RAMP = re.compile(r"^\.param\s+ramp\s*=\s*(\S+)\s*$", re.MULTILINE | re.IGNORECASE)
+_RAMP_NAME = re.compile(r"_ramp_([^_]+)(?=_|$)")
+_SPICE_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?$", re.IGNORECASE)
+_SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 
 
 class DataError(Exception):
@@ -64,6 +70,49 @@ def run_folder(runs, bench, corner):
     if len(found) != 1:
         raise DataError(f"{bench_dir}: {len(found)} folders for corner {corner}, one expected")
     return found[0]
+
+
+def spice_number(text, where):
+    match = _SPICE_NUMBER.match(text.strip())
+    if not match:
+        raise DataError(f"{where}: {text!r} is not a number")
+    suffix = (match.group(2) or "").lower()
+    return float(match.group(1)) * _SCALES.get(suffix, 1.0)
+
+
+def startup_folders(runs, corner):
+    """The start-up folder of a corner at each ramp, from the ramp in its name (none is the 10 us one)."""
+    bench_dir = Path(runs) / "spec" / "startup"
+    if not bench_dir.is_dir():
+        raise DataError(f"no run folder {bench_dir}")
+    at_corner = sorted(
+        path.name
+        for path in bench_dir.iterdir()
+        if path.is_dir() and (path.name == corner or path.name.startswith(corner + "_"))
+    )
+    found = {ramp: [] for ramp in RAMPS}
+    for name in at_corner:
+        match = _RAMP_NAME.search(name[len(corner) :])
+        ramp = match.group(1) if match else BENCH_RAMP
+        if ramp in found:
+            found[ramp].append(name)
+    for ramp, names in found.items():
+        if len(names) != 1:
+            seen = ", ".join(at_corner) or "none"
+            raise DataError(
+                f"{bench_dir}: {len(names)} folders for corner {corner} at the {RAMPS[ramp]} ramp, "
+                f"one expected (folders of {corner}: {seen})"
+            )
+    return {ramp: bench_dir / names[0] for ramp, names in found.items()}
+
+
+def read_ramp(run_dir):
+    """The supply ramp of a start-up run, from the last .param ramp of its deck, which signoff appends."""
+    deck = Path(run_dir) / "run.sp"
+    ramps = _RAMP.findall(_text(deck))
+    if not ramps:
+        raise DataError(f"{deck}: no .param ramp")
+    return spice_number(ramps[-1], deck)
 
 
 def read_figures(path):
@@ -194,11 +243,14 @@ def startup_figures(data, where):
     if np.count_nonzero(settled) < 2:
         raise DataError(f"{where}: the run ends before {SETTLED_FROM_S * 1e6:g} us")
     end_v = np.trapezoid(vref[settled], time[settled]) / (time[settled][-1] - time[settled][0])
+    if end_v <= 0:
+        raise DataError(f"{where}: VREF ends at {1000 * end_v:.6g} mV")
     peak = int(np.flatnonzero(vref == vref.max())[-1])
     outside = np.flatnonzero(np.abs(vref - end_v) > SETTLE_BAND * end_v)
     return {
         "end_mv": 1000 * end_v,
         "overshoot_mv": 1000 * (vref[peak] - end_v),
+        "overshoot_pct": 100 * (vref[peak] - end_v) / end_v,
         "peak_us": 1e6 * time[peak],
         "settle_us": 1e6 * time[outside[-1]] if len(outside) else 0.0,
     }
@@ -231,6 +283,25 @@ def code_figures(readings):
 
 
 # ONE CORNER
+def startup_data(runs, corner):
+    ramps = {}
+    for ramp, folder in startup_folders(runs, corner).items():
+        deck_ramp = read_ramp(folder)
+        if not math.isclose(deck_ramp, spice_number(ramp, ramp), rel_tol=1e-9):
+            raise DataError(f"{folder}: the deck ramps the supply in {deck_ramp:g} s, not {RAMPS[ramp]}")
+        log = folder / "run.log"
+        curve = read_columns(folder / "startup.dat", 3, names=("time", "v(vref)", "v(vdd)"))
+        printed = read_figures(log)
+        startup = startup_figures(curve, folder / "startup.dat")
+        agree(startup["overshoot_mv"], figure(printed, "overshoot_mv", log), "overshoot_mv", log)
+        agree(startup["overshoot_pct"], figure(printed, "overshoot_pct", log), "overshoot_pct", log)
+        agree(startup["peak_us"], figure(printed, "peak_us", log), "peak_us", log, floor=0.01)
+        startup["settle_us_printed"] = figure(printed, "settle_us", log)
+        startup["idd_ua"] = figure(printed, "idd_ua", log)
+        ramps[ramp] = {"folder": folder, "curve": curve, "figures": startup, "conditions": read_conditions(folder)}
+    return ramps
+
+
 def corner_data(runs, corner):
     data = {}
 
@@ -264,16 +335,7 @@ def corner_data(runs, corner):
     agree(psrr["db_1e+06"], figure(printed, "db_1meg", log), "db_1meg", log)
     data["psrr"] = {"folder": folder, "curve": curve, "figures": psrr, "conditions": read_conditions(folder)}
 
-    folder = run_folder(runs, "startup", corner)
-    log = folder / "run.log"
-    curve = read_columns(folder / "startup.dat", 3, names=("time", "v(vref)", "v(vdd)"))
-    printed = read_figures(log)
-    startup = startup_figures(curve, folder / "startup.dat")
-    agree(startup["overshoot_mv"], figure(printed, "overshoot_mv", log), "overshoot_mv", log)
-    agree(startup["peak_us"], figure(printed, "peak_us", log), "peak_us", log, floor=0.01)
-    startup["settle_us_printed"] = figure(printed, "settle_us", log)
-    startup["idd_ua"] = figure(printed, "idd_ua", log)
-    data["startup"] = {"curve": curve, "figures": startup, "conditions": read_conditions(folder)}
+    data["startup"] = startup_data(runs, corner)
 
     folder = run_folder(runs, "noise", corner)
     log = folder / "run.log"
@@ -306,7 +368,7 @@ def _row(label, value, unit, digits=2):
 def summary(runs, corners):
     lines = [f"Figures of the datasheet runs in {runs}, read and computed by {SCRIPT}", ""]
     for corner, data in corners.items():
-        vdd, temp = data["startup"]["conditions"]
+        vdd, temp = data["startup"][BENCH_RAMP]["conditions"]
         lines += [f"[{corner}] at {vdd:g} V and {temp:g} C unless noted", ""]
 
         noise = data["noise"]["figures"]
@@ -321,16 +383,7 @@ def summary(runs, corners):
             "",
         ]
 
-        startup = data["startup"]["figures"]
-        lines += [
-            "Start-up, 10 us supply ramp from zero, code 16",
-            _row("overshoot (peak less end)", startup["overshoot_mv"], "mV"),
-            _row("time of the peak", startup["peak_us"], "us"),
-            _row("end value", startup["end_mv"], "mV"),
-            _row("settled within 1%", startup["settle_us"], "us"),
-            _row("supply current, settled", startup["idd_ua"], "uA"),
-            "",
-        ]
+        lines += startup_summary(data["startup"])
 
         psrr = data["psrr"]["figures"]
         lines.append("Supply rejection, code 16, 1 pF on VREF")
@@ -365,6 +418,23 @@ def summary(runs, corners):
             "",
         ]
     return "\n".join(lines)
+
+
+def startup_summary(ramps):
+    lines = []
+    for ramp, run in ramps.items():
+        startup = run["figures"]
+        lines += [
+            f"Start-up, {RAMPS[ramp]} supply ramp from zero, code 16",
+            _row("overshoot (peak less end)", startup["overshoot_mv"], "mV", 3),
+            _row("overshoot over end value", startup["overshoot_pct"], "%", 4),
+            _row("time of the peak", startup["peak_us"], "us"),
+            _row("end value", startup["end_mv"], "mV"),
+            _row("settled within 1%", startup["settle_us"], "us"),
+            _row("supply current, settled", startup["idd_ua"], "uA"),
+            "",
+        ]
+    return lines
 
 
 def _hertz(hz):
@@ -438,19 +508,7 @@ def plot_all(runs, corners, doc_dir):
         axes.semilogx(curve[:, 0], curve[:, 1], color=COLOURS[corner], label=label)
     finish(fig, axes, "datasheet_psrr.png", "supply rejection against frequency")
 
-    # The window shows the slowest corner's settling twice over
-    settle_us = max(data["startup"]["figures"]["settle_us"] for data in corners.values())
-    window_us = min(1000.0, max(20.0, 2 * settle_us))
-    fig, axes = new("Start-up, 10 us supply ramp, code 16", "time (us)", "voltage (V)")
-    for corner, data in corners.items():
-        curve = data["startup"]["curve"]
-        shown = curve[:, 0] <= window_us * 1e-6
-        time_us = 1e6 * curve[shown, 0]
-        label = "VREF, " + _label(corner, data["startup"]["conditions"])
-        axes.plot(time_us, curve[shown, 1], color=COLOURS[corner], label=label)
-        axes.plot(time_us, curve[shown, 2], color=COLOURS[corner], linestyle=":", linewidth=0.9)
-    axes.plot([], [], color="0.3", linestyle=":", label="VDD")
-    finish(fig, axes, "datasheet_startup.png", "start-up transient")
+    written.append(plot_startup(runs, corners, doc_dir))
 
     data = corners["tt"]
     curve = data["noise"]["curve"]
@@ -459,6 +517,40 @@ def plot_all(runs, corners, doc_dir):
     axes.loglog(curve[:, 0], 1e9 * curve[:, 1], color=COLOURS["tt"], label=label)
     finish(fig, axes, "datasheet_noise.png", "output noise density")
     return written
+
+
+def plot_startup(runs, corners, doc_dir):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    # One time axis for both ramps, showing the slowest settling twice over
+    settle_us = max(run["figures"]["settle_us"] for data in corners.values() for run in data["startup"].values())
+    window_us = min(1000.0, max(20.0, 2 * settle_us))
+
+    fig, panels = plt.subplots(len(RAMPS), 1, sharex=True, figsize=(PNG_SIZE_IN[0], 1.6 * PNG_SIZE_IN[1]))
+    for axes, ramp in zip(panels, RAMPS):
+        for corner, data in corners.items():
+            run = data["startup"][ramp]
+            curve = run["curve"]
+            shown = curve[:, 0] <= window_us * 1e-6
+            time_us = 1e6 * curve[shown, 0]
+            label = "VREF, " + _label(corner, run["conditions"])
+            axes.plot(time_us, curve[shown, 1], color=COLOURS[corner], label=label)
+            axes.plot(time_us, curve[shown, 2], color=COLOURS[corner], linestyle=":", linewidth=0.9)
+        axes.set_title(f"Start-up, {RAMPS[ramp]} supply ramp, code 16", fontsize=10)
+        axes.set_ylabel("voltage (V)")
+        axes.set_xlim(0, window_us)
+        axes.grid(True, which="both", linewidth=0.4, color="0.85")
+    panels[0].plot([], [], color="0.3", linestyle=":", label="VDD")
+    panels[0].legend(fontsize=8, loc="center right")
+    panels[-1].set_xlabel("time (us)")
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    path = Path(doc_dir) / "datasheet_startup.png"
+    _save(fig, path, runs, "start-up transient at both supply ramps")
+    plt.close(fig)
+    return path
 
 
 def main(argv=None):
