@@ -126,6 +126,7 @@ crossings:
 	  --out build/records/crossings; [ $$? -le 1 ]
 	signoff sim runs/crossings.toml ladder diode --corner ss_hot_bcs,ff_hot_low,ss_bcs,ff_wcs -j 4 \
 	  --out build/records/crossings_ladder; [ $$? -le 1 ]
+	signoff sim runs/crossings.toml margin --corner ss_hot_bcs --out build/records/crossings_hot; [ $$? -le 1 ]
 	signoff sim runs/crossings.toml drift --corner ss_bcs,ff_wcs --samples 0 -j 2 \
 	  --out build/records/crossings_drift; [ $$? -le 1 ]
 

@@ -590,9 +590,10 @@ Crossings
 ---------
 
 The crossings of the specification's ranges were run outside CI on the final tree,
-``make crossings`` for the whole macro (extracted core). The passive crossings keep the
-slow and fast corners' temperature and supply. The untrimmed level is at code 16; drift
-is trimmed by the production procedure first.
+``make crossings`` for the whole macro (extracted core), on a copy of the tree. The
+passive crossings keep the slow and fast corners' temperature and supply. The untrimmed
+level is at code 16; drift is trimmed by the production procedure first. Start-up is
+given at the 10 us and the 1 us ramp.
 
 .. list-table::
    :header-rows: 1
@@ -601,43 +602,35 @@ is trimmed by the production procedure first.
    * - case
      - whole macro
    * - ff, 105 C, 1.05 V, bcs
-     - untrimmed 388.2 mV; codes 355.4 to 440.3 mV, step 3.41 mV; start-up 12.8 us, no
-       overshoot; loop 69.8 deg, 21.7 dB; noise 72.2 uV rms; least D2 unit 0.160 uA;
-       switch ratio 0.018; least margin -11.0 mV (XCR, the VREF cascode; XNCP -5.0 mV)
+     - untrimmed 388.0 mV; codes cover 14.2 mV, step 3.41 mV; start-up 12.5 and 13.2 us,
+       overshoot 0 and 0.14%; loop 67.9 deg, 18.0 dB; noise 72.4 uV rms; switch ratio
+       0.018; least margin 50.0 mV (XSR)
    * - ss, -40 C, 1.05 V, bcs
-     - untrimmed 463.3 mV; codes 425.3 to 526.5 mV, step 3.95 mV, 0.74 mV of cover;
-       start-up 21.3 us, overshoot 0.13%; loop 68.3 deg, 21.0 dB; noise 63.5 uV rms;
-       switch ratio 0.017; least margin 73.6 mV; drift 82.9 ppm/C (code 31, ends +2.36 mV)
+     - untrimmed 463.3 mV; codes 425.2 to 526.5 mV, step 3.95 mV, 0.78 mV of cover;
+       start-up 23.2 and 24.6 us, overshoot 0.18 and 0.19%; loop 66.7 deg, 18.1 dB;
+       noise 63.7 uV rms; switch ratio 0.017; least margin 58.9 mV (XOS); drift
+       82.0 ppm/C (code 31, ends +2.24 mV)
    * - ff, 105 C, 1.32 V, wcs
-     - untrimmed 373.9 mV; codes 345.5 to 427.3 mV, step 3.31 mV, 1.30 mV of cover;
-       start-up 13.1 us, no overshoot; loop 73.8 deg, 24.9 dB; noise 70.9 uV rms; least D2
-       unit 0.128 uA; switch ratio 0.012; least margin 49.0 mV (the core's pair); drift
-       128.9 ppm/C (code 0, ends -4.94 mV)
+     - untrimmed 373.8 mV; codes 345.5 to 427.3 mV, step 3.31 mV, 1.29 mV of cover;
+       start-up 15.7 and 19.1 us, overshoot 0.04 and 0%; loop 72.3 deg, 20.4 dB; noise
+       71.1 uV rms; switch ratio 0.012; least margin 55.7 mV (the core's pair); drift
+       130.2 ppm/C (code 0, ends -5.04 mV)
    * - ss, 105 C, 1.05 V, bcs
-     - untrimmed 466.3 mV, line 0.096 mV; least D2 unit 0.160 uA; switch ratio 0.021;
-       least margin -67.3 mV (XNCP; XCR -52.9 mV, XOSC -48.7 mV)
+     - switch ratio 0.021; least margin 40.0 mV (XSR; the other source units 41 to
+       42 mV, XOSC 45.1 mV, XCR 61.1 mV, XNCP 122.7 mV) at code 16, VREF 466.2 mV
 
 Every block works at every crossing and the ladder switches stay near a fifth of their
 limit. These miss a project figure or a row, and stand on the pending list:
 
-- The trim cover at the passive crossings (0.74 and 1.30 mV against 9 mV; Trim range at
+- The trim cover at the passive crossings (0.78 and 1.29 mV against 9 mV; Trim range at
   the passive crossings).
-- Drift at ff with high-resistance rppd: 128.9 ppm/C. The rppd sheet moves ID1 by 10% and
-  VA with it by n UT ln 1.1, a slope that no trim at 27 C sees, and at ff with wcs it adds
-  to the ff card's instead of cancelling it as at the fast corner (ends -4.94 mV against
-  +1.23 mV there). At ss with bcs the two parts cancel again (82.9 ppm/C).
-- The sat_margin row at ss, 105 C, 1.05 V with bcs (-67.3 mV) and at ff, 105 C, 1.05 V
-  with bcs (-11.0 mV). The cascode bias replica takes the source units' degeneration drop
-  off VCP through XRD, which carries the bias generator's PTAT current, so its drop is
-  twice as large hot as cold, while the units' own drop (VREF times R over ROUT) is flat.
-  Hot at 1.05 V the VCP sink and the VREF cascode fall into triode and VG sits low
-  enough to squeeze the second stage's cascode. The macro still regulates there (VREF
-  466.3 mV untrimmed, line 0.096 mV over 1.05 to 1.32 V, ``signoff sim runs/crossings.toml
-  function line --corner ss_hot_bcs``). XRD in rhigh, whose TC flattens the PTAT drop,
-  lifted ff, 105 C, 1.05 V to +36.0 mV but left ss, 105 C, 1.05 V at -48.8 mV, so it was
-  not kept (margin bench on a scratch copy). A replica current copied from the source
-  units themselves would track their drop.
-- The core's input pair at ff, 105 C, 1.32 V with wcs keeps 49.0 mV (Input pair margin).
+- Drift at ff with high-resistance rppd: 130.2 ppm/C, the sheet term of Drift over the
+  process at three sigma, which at ff with wcs adds to the ff card's slope instead of
+  cancelling it as at the fast corner (ends -5.04 mV against +1.13 mV there). At ss with
+  bcs the two parts cancel again (82.0 ppm/C).
+- The sat_margin row at ss, 105 C, 1.05 V with bcs: 40.0 mV (Cascode bias of the source
+  units). Before the replica followed the source units it read -67.3 mV there and
+  -11.0 mV at ff, 105 C, 1.05 V with bcs.
 
 Trim range at the passive crossings
 -----------------------------------
@@ -844,6 +837,133 @@ fast near 90 ppm/C. The stronger third diode takes about 0.2 mV off the slow and
 and costs 1.1 uA, and with the best common tilt it also leaves fast near 90 ppm/C. We
 kept the new sizes without either, and the nominal aim stays on the pending list.
 
+Drift over the process
+----------------------
+
+The three corners hold the kit's ss or ff cards with the rppd corner that is worst for
+headroom, and the drift rows judge those. Real parts spread over the kit's statistical
+models instead, with global process and mismatch drawn together. ``make process-drift``
+runs the drift bench through ``iliref/bench_process.py`` on 40 parts at tt and 1.2 V
+(samples 1 to 40 of ``signoff sim runs/records.toml process_drift --corner tt``, extracted
+core). The bench writes its own header from signoff's: the lv MOS and rppd corner lines
+are replaced by the ``.param`` lines of the kit's ``mos_tt_stat`` and ``res_typ_stat``
+blocks and the statistical and mismatch model files, read from the kit at run time. A lone
+rppd element (w=2u, l=100u, mm_ok=0) sits after the macro in every deck of the part, fed
+with 10 uA, so the part's sheet is read at 27 C from the same draw as the trim and the
+drift. ``iliref/process_record.py`` summarises the folders.
+
+Sheet sensitivity
+~~~~~~~~~~~~~~~~~
+
+Every current of the core scales as 1/R, so a sheet k times its typical value moves VA
+by about -n UT ln k at every temperature, a PTAT error that the trim at 27 C cannot see.
+``make sheet-sensitivity`` trims the typical part (no mismatch) at 260 x exp(-0.05) and
+260 x exp(+0.05) Ohm/sq with one block's rppd elements held at the typical sheet (their
+lengths scaled by 260/rsh_rppd), and reads the ends (VREF at 105 C less VREF at -40 C):
+
+=========================  ===========  =========  ==========  =========  =========
+held at the typical sheet  codes        ends, low  ends, high  trimmed    code 16
+                           (low/high)   (mV)       (mV)        (mV/ln R)  (mV/ln R)
+=========================  ===========  =========  ==========  =========  =========
+none                       17/15        +0.408     -2.399      -28.06     -28.18
+R1 and R2                  12/20        +4.220     -6.211      -104.31    -103.19
+RP                         13/19        -4.461     +2.498      +69.59     +70.49
+R3 and R3/2                17/15        +0.204     -2.190      -23.94     -24.06
+ROUT                       24/8         +0.288     -2.304      -25.92     -28.16
+source-unit degeneration   17/15        +0.408     -2.400      -28.08     -28.20
+op-amp resistors           17/15        +0.406     -2.398      -28.04     -28.16
+bias and start-up          17/15        +0.393     -2.384      -27.77     -27.89
+R1, R2, RP, R3, ROUT       16/16        -0.960     -0.990      -0.30      -0.30
+=========================  ===========  =========  ==========  =========  =========
+
+The single blocks' shares (the none-held slope less the held one) add to -27.98 against
+-28.06 mV per unit of ln R, so the step is in the linear range. This table ran on the
+tree before the cascode bias and start-up changes of this stage, whose resistors sit in
+the last two single rows.
+
+The core's ratio resistors carry all of it: held together (R1, R2, RP, R3 and ROUT) they
+leave -0.30 mV per unit of ln R, and the mirror's degeneration, the op-amp's and the bias
+generator's resistors add -0.3 mV between them. Held one at a time, R1 with R2 and RP
+show large shares of opposite sign, because holding one side of the ratio changes the mix
+of PTAT and CTAT current, so those two are no sensitivities of their own. The trim's
+reaction adds little (-28.06 trimmed against -28.18 at code 16).
+
+The split inside the core comes from the inner nodes at code 16 (a scratch run of the
+function reads at -40, 27 and 105 C with A, K2 and C probed, both sheets, not kept):
+
+===============================  ======================  ========  ===================
+term                             ends per unit of ln R   gain      at VREF
+===============================  ======================  ========  ===================
+VA, D1 at its own level          -18.1 mV                1.07      -19.3 mV
+PTAT voltage V(K2) at its level  -2.8 mV (1.4% of span)  3.6       -10.1 mV
+R3/2 branch (VC - VB)            -0.71 mV                          +1.1 mV
+===============================  ======================  ========  ===================
+
+So VA moves more than the 1.18 UT ln k of weak inversion (D1's slope factor near 1.3 at
+its density), and the PTAT voltage that sets ID1 grows with the current level by 13.7% per
+unit of ln I, because D1 and the D2 units sit at different densities on a curved law.
+Both are the DTMOSTs' own departure from weak inversion, and the PTAT part reaches VREF
+through the large ROUT/2RP gain.
+
+Record
+~~~~~~
+
+``make process-drift`` on the final tree (a copy of it), 40 parts:
+
+====================================  ======================================
+figure                                value
+====================================  ======================================
+parts over 100 ppm/C                  3 of 40 (worst 103.8, sample 15)
+drift mean, sigma                     83.5, 10.1 ppm/C
+mean plus three sigma                 113.7 ppm/C
+least drift                           68.2 ppm/C
+ends mean, sigma                      -1.19, 1.29 mV
+rppd sheet sigma                      3.74% in ln R
+ends on ln(sheet)                     -30.3 mV per unit of ln R, r = -0.88
+ends sigma without the sheet          0.63 mV
+====================================  ======================================
+
+The tree before this stage gave 5 of 40 over 100, mean 83.2, sigma 9.8, worst 101.3
+(sample 21) and -30.8 mV per unit of ln R, the review's figures to within the sheet's
+regression. Against the budget (none over 100, mean plus three sigma at most 100, ends
+sigma 0.7 mV, sheet term 11 mV) every figure misses, and the row is pending.
+
+Attempts
+~~~~~~~~
+
+The first two levers of the plan were tried, and the third sized, on scratch copies of the
+tree (schematic blocks, each fixed resistor as one rppd element of the same value; the
+baseline reads 78.9 ppm/C at tt there, and the extracted core -28.2 mV per unit of ln R
+at code 16):
+
+#. D1, the D2 units, the dummies and D3 at a quarter of their density (w=40u, l=1u, eight
+   fingers, the same area), RP and ROUT re-proportioned for the tilt (RP 19.1 kOhm at code
+   16, ROUT 184.7 kOhm). The sheet sensitivity fell to -20.5 mV per unit of ln R and tt to
+   74.5 ppm/C, but VA fell by 31 mV at 27 C and the PTAT gain rose by a third. On that
+   copy ``signoff sim signoff/iliref.toml drift --corner tt,slow,fast --samples 0
+   --schematic`` gave 73.4, 84.4 and 109.3 ppm/C, and ``noise margin --corner tt,fast
+   --schematic`` noise of 70.0 and 75.9 uV rms and sat_margin 70.4 and 21.8 mV (the
+   input pair at fast, with A lower). The RP ladder's 0.52% unit would be 99
+   Ohm, a twenty-sixth of the standard element, which ``tools/gen_res.py`` cannot build.
+#. A term of the other sign through the curvature branch: the same low-density D1 and D2
+   with D3 kept dense (w=5u, l=2u), so that VA - VC moves with the sheet. It gave
+   -19.9 mV per unit of ln R, 0.6 mV better, because the hot-cold difference of dV/d ln I
+   is nearly the same for every DTMOST density we tried (12.6 to 13.4 mV from lone devices).
+#. D1 kept, with VA and the pair's headroom, and only the D2 units at a quarter density
+   (RP 48 kOhm, ROUT 200 kOhm, tilt re-centred): -26.5 mV per unit of ln R and a tt bow
+   of 5.07 mV against 4.87.
+
+VA's own term stays near ROUT/R1 n k/q x 145 K, about -15 mV, for any DTMOST density,
+since ROUT/R1 is fixed by the output level over the DTMOST's extrapolated gap voltage.
+That alone is above the 11 mV budget, so no re-proportioning reaches it, as the plan
+foresaw. A term of the other sign needs a current that does not scale with the rppd
+sheet, which only a MOS-defined or another resistor's current gives, and those trade the
+sheet's 3.3% for a spread of their own (rhigh 8.3%, MOS mobility and threshold). The bow
+(lever 3) did not move: R3 at 100 and 85 kOhm re-tilted tt by +0.75 and +1.4 mV and took
+less than 0.1 mV off the bow. A slope trim from an absolute test reading (lever 4) needs
+new pins, a forced-current test and a second ladder, so it is left for a later stage.
+The row stays on the pending list with the record's figures.
+
 Verilog-A model
 ---------------
 
@@ -919,15 +1039,15 @@ units       and every output held at the core run's          units to the A unit
 It then trims the transistors (production procedure at 27 C and 1.2 V), runs them over
 the drift bench's 17 temperatures at the corner supply, trims the model the same way,
 runs the model at the transistors' code, and prints the largest difference. The last run
-(``signoff sim signoff/iliref.toml model --corner tt,slow,fast -j 2``, extracted core):
+(``signoff run signoff/iliref.toml --only spec`` on the final tree, extracted core):
 
 ======  ============  ===========  ==========  ===============
 corner  temp_error    code,        code,       largest fit
         (mV)          transistors  model       error (mV)
 ======  ============  ===========  ==========  ===============
-tt      0.072         16           16          0.059 (D3)
-slow    0.307         27           27          0.091 (D2)
-fast    0.427         4            4           0.112 (D2)
+tt      0.070         16           16          0.059 (D3)
+slow    0.296         27           27          0.091 (D2)
+fast    0.421         4            4           0.112 (D2)
 ======  ============  ===========  ==========  ===============
 
 What is left is mostly a level offset that changes with the code. We ran the transistors'
@@ -948,6 +1068,34 @@ the layout and the extraction. signoff's faults check finds trim_step at 28.5 mV
 extracted`` and ``signoff sim runs/records.toml model_fit --corner tt`` on a copy, not
 kept) moved the R1 ladder's fit error from 0.021 to 3.91 units, its step from 0.648% to
 0.492% a code, and R1/2RP at code 16 from 3.404 to 3.321.
+
+The model has a planted fault of its own, since the R1 segment fault moves the block runs
+and the model re-fits from them. ``tests/faults/model_rout_no_tc.patch`` takes ROUT at its
+27 C value at every temperature in ``model/iliref.va``, while R1 and the other fixed parts
+keep the rppd temperature coefficient, so ROUT/R1 stops tracking and the fit cannot
+absorb it. model_agreement reads 5.93 mV at tt with it (``make model layout extracted``
+and ``signoff sim signoff/iliref.toml model --corner tt`` on a patched copy), and the
+faults check runs it at every corner.
+
+The model bench also prints the box and the ends of both curves at the transistors' code
+(``signoff sim signoff/iliref.toml model --corner tt,slow,fast -j 3`` on the tree with
+the new cascode bias and the start-up of before, extracted core):
+
+======  =====================  =====================
+corner  transistors: box,      model: box, ends
+        ends
+======  =====================  =====================
+tt      79.92 ppm/C, -1.056    79.20 ppm/C, -0.962
+slow    90.32 ppm/C, -2.895    91.00 ppm/C, -2.912
+fast    90.57 ppm/C, +1.125    93.95 ppm/C, +1.473
+======  =====================  =====================
+
+The fast gap of 3.38 ppm/C is the model's extra tilt. Its curve less the transistors' at
+code 4 rises from +0.07 mV at -40 C to +0.32 mV at 10 to 27 C, falls to +0.21 mV at
+80 C and rises again to +0.42 mV at 105 C. The level part is the code-dependent offset
+above. The op-amp input error of the core run (VA - VB, -9 to -29 uV from -40 to 105 C)
+is small and smooth, so its quadratic fit is not the cause, and we have not found the
+term behind the hot rise.
 
 Records on the model
 --------------------

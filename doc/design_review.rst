@@ -6,8 +6,10 @@ simulated in the review. A second reading of the plan and the specification adde
 cases S1 to S3. The first circuit was then reviewed on its netlists and waveforms (V1 to
 V7), and the plan's curvature correction by hand calculation (C1 to C5). The drawn core,
 the model and the datasheet were reviewed on a clean clone and extra runs (W1 to W9), and
-the plan's stages 4 and 5 by hand calculation (P1 to P6). Each finding below names the
-run or test that covers it.
+the plan's stages 4 and 5 by hand calculation (P1 to P6). The trimmed parts, noise and
+start-up were reviewed on a clean clone and extra runs (T1 to T7), and the plan's stages 5
+to 7 by hand calculation (Q1 to Q5). Each finding below names the run or test that covers
+it.
 
 .. list-table::
    :header-rows: 1
@@ -315,3 +317,101 @@ run or test that covers it.
      - minor
      - Run, see W5.
      - ``make crossings``
+   * - T1
+     - Drift holds at the three corners but not over the process: 40 trimmed parts from
+       the kit's statistical models with mismatch at 1.2 V put 5 of 40 over 100 ppm/C
+       (mean plus three sigma 112.6), and their ends follow the rppd sheet at -31.8 mV
+       per unit of ln R.
+     - serious
+     - Measured first: ``make process-drift`` reproduced the review's figures on the tree
+       before this stage (5 of 40 over, mean 83.2, sigma 9.8, worst 101.3, -30.8 mV per
+       unit of ln R). ``make sheet-sensitivity`` puts all of it in the core's ratio
+       resistors, and a probe of the inner nodes splits it into VA's own term (-19.3 mV
+       at VREF, D1's slope factor near 1.3) and the PTAT voltage growing with the current
+       level (-10.1 mV through ROUT/2RP). Three attempts (lower-density DTMOSTs, a dense
+       D3 against them, lower-density D2 units alone) took it to -20 mV at best and each
+       cost a row; VA's own term stays near -15 mV for any density. On the final tree
+       3 of 40 are over 100 ppm/C (worst 103.8), mean 83.5, sigma 10.1, mean plus three
+       sigma 113.7, and -30.3 mV per unit of ln R. Pending with these figures.
+     - ``make process-drift`` and ``make sheet-sensitivity``; pending row process_drift;
+       Drift over the process in the design notes
+   * - T2
+     - Cascodes leave saturation at hot, 1.05 V crossings (-67.3 mV at ss, 105 C, 1.05 V
+       with bcs).
+     - serious
+     - The cascode replica takes its drop from a tenth of a source unit on ten times its
+       resistor, the cascodes' wells sit on their sources, and the NMOS cascode bias gains
+       a flat part. XNCP reads 122.7 mV and XCR 61.1 mV there, and the least margin at
+       every crossing is 40.0 mV (XSR) or more; XOSC keeps 45.1 mV and XSR 40.0 mV at
+       that crossing, where the rail leaves about 100 mV for each stacked pair. Those two
+       stay pending.
+     - ``make crossings`` (margin); sat_margin row; pending row sat_margin_crossings
+   * - T3
+     - A 1 us supply ramp overshoots VREF by 35% at slow.
+     - serious
+     - The hold also waits for a timer that starts when the bias carries current, so the
+       op-amp's own bias has settled before the loop is released. A 1 us ramp now
+       overshoots by 0.19% at most at the corners and at the crossings.
+     - startup_fast, startup_fast_overshoot and bias_startup_fast rows at every corner;
+       ``make crossings`` (startup at both ramps)
+   * - T4
+     - The model has no planted fault of its own.
+     - minor
+     - A patch to the model that takes ROUT at its 27 C value at every temperature, so
+       that ROUT/R1 no longer tracks. model_agreement reads 5.93 mV at tt with it.
+     - the faults check (model_rout_no_tc)
+   * - T5
+     - Drift at ff with high-resistance rppd reads 128.9 ppm/C.
+     - minor
+     - Follows T1: the same sheet term at three sigma, unchanged on the final tree
+       (130.2 ppm/C). Pending.
+     - ``make crossings`` (drift); pending row drift_crossings
+   * - T6
+     - The bias and start-up group leads the trimmed spread at fast (0.43 mV).
+     - minor
+     - ATTRIBUTION_FINAL
+     - ``make attribution-bias``
+   * - T7
+     - The model's nominal drift at fast reads 3.35 ppm/C above the transistors.
+     - minor
+     - The model bench now prints both curves' box and ends. At fast the model reads 93.95 against 90.57 ppm/C (3.38 apart),
+       at tt 79.20 against 79.92 and at slow 91.00 against 90.32. The model less the
+       transistors at fast rises from +0.07 mV at -40 C to +0.32 mV at 10 C, falls to
+       +0.21 mV at 80 C and rises again to +0.42 mV at 105 C; the level part is the
+       code-dependent offset already noted, and the hot rise was not traced to a term.
+     - model bench (transistor_ppm_per_c, model_ppm_per_c); Verilog-A model in the design
+       notes
+   * - Q1
+     - The supply row cannot hold a full-unit replica or the buffer.
+     - serious
+     - The replica copies a tenth of a source unit and the NMOS cascode bias a sixteenth,
+       0.27 uA together. The supply current at tt reads
+       21.68 uA (21.41 before), under the 23 uA aim. The buffer and the chopped mode get their own rows
+       when they are built.
+     - supply_current row
+   * - Q2
+     - The power-down header's drop binds at ss, 105 C, 1.05 V, not at fast.
+     - serious
+     - The margins there are 40.0 mV (XSR) and 45.1 mV (XOSC) before any header; the
+       header of stage 7 needs those devices' VDSAT lowered first. Open for stage 7.
+     - margin bench at the crossings with the header in place (stage 7); pending row
+       sat_margin_crossings
+   * - Q3
+     - One static code cannot trim both the plain and the chopped mode.
+     - serious
+     - Open for stage 7, which builds the chopped mode.
+     - trim rows in the chopped mode (stage 7)
+   * - Q4
+     - Removing the unknown half of the sheet term is not enough.
+     - serious
+     - Confirmed by the attempts of T1: VA's own term alone is near -15 mV per unit of ln
+       R for any DTMOST density. No term of the other sign was found that does not bring
+       a spread of its own; a slope trim needs pins and a forced-current test.
+     - ``make process-drift``; pending row process_drift
+   * - Q5
+     - The core's input pair keeps 49.0 mV at ff, 105 C, 1.32 V with wcs.
+     - serious
+     - Less sink degeneration (27 kOhm from 30, the copies 81 kOhm from 90): 55.7 mV there,
+       the sinks 52.0 mV at ff, 105 C, 1.05 V with bcs, for 2.7% more offset sigma and
+       0.2 uV rms more noise at fast.
+     - ``make crossings`` (margin); sat_margin row; noise row

@@ -58,33 +58,36 @@ table.
 
 | row | limit | tt | worst corner |
 |---|---|---|---|
-| function_tt: untrimmed VREF, code 16 | 400 to 500 mV | 425.29 mV | (tt only) |
-| function: target inside the code range, 27 C, 1.2 V | at least 0 mV | 40.31 mV | 10.79 mV (slow) |
-| trim_error after the production trim | within 3 mV | -0.71 mV | 1.04 mV (fast) |
+| function_tt: untrimmed VREF, code 16 | 400 to 500 mV | 425.27 mV | (tt only) |
+| function: target inside the code range, 27 C, 1.2 V | at least 0 mV | 40.34 mV | 10.81 mV (slow) |
+| trim_error after the production trim | within 3 mV | -0.73 mV | 1.01 mV (fast) |
 | trim_target | 400 to 500 mV | 426 mV | 426 mV |
 | trim_step, largest step between codes | at most 4 mV | 3.58 mV | 3.81 mV (slow) |
 | switch_ron, switch against its segment | at most 0.1 | 0.0123 | 0.0146 (fast) |
 | mismatch_yield, 40 trimmed samples | at least 0.975 | (slow only) | 1.0, 40 of 40 (slow) |
 | diode_current_min, a D2 unit | at least 0.1 uA | 0.142 uA | 0.128 uA (slow) |
 | diode_current_max, D1 | at most 2 uA | 1.085 uA | 1.216 uA (fast) |
-| drift, box method, -40 to 105 C | at most 100 ppm/C | 79.0 ppm/C | 91.2 ppm/C (fast) |
-| line, 1.05 to 1.32 V | at most 1.5 mV | 0.065 mV | 0.100 mV (fast) |
-| psrr at 10 kHz into 1 pF | at least 45 dB | 58.9 dB | 51.9 dB (slow) |
-| supply_current | at most 24 uA | 21.4 uA | (tt only) |
-| startup, VREF within 1% | at most 100 us | 13.2 us | 26.3 us (slow) |
-| bias_startup | at most 100 us | 9.5 us | 21.9 us (slow) |
-| loop_phase_margin | at least 45 deg | 70.7 deg | 69.3 deg (fast) |
-| loop_gain_margin | at least 10 dB | 23.2 dB | 21.3 dB (fast) |
-| model_agreement, model against transistors over temperature | at most 1.5 mV | 0.070 mV | 0.426 mV (fast) |
-| drift_stretch (gates nothing) | at most 50 ppm/C | 79.0 ppm/C | 91.2 ppm/C (fast) |
-| psrr_stretch (gates nothing) | at least 55 dB | 58.9 dB | 51.9 dB (slow) |
-| drift_samples: ten trimmed mismatch samples a corner | at most 100 ppm/C | (slow and fast) | 82.8 to 97.9 ppm/C, worst 97.9 (fast) |
-| cover_mismatch: the function row's cover | at least 9 mV | 40.31 mV | 10.79 mV (slow) |
-| dip_recovery: VREF back within 1% after a 20 us dip to 0.3 V | at most 100 us | 13.9 us | 13.9 us (tt) |
-| startup_overshoot: peak VREF over its settled value | at most 10% | 0.00001% | 0.0019% (slow) |
-| sat_margin: least VDS over VDSAT in the op-amp, bias, mirror and the core's pair | at least 50 mV | 70.3 mV | 60.6 mV (fast) |
-| noise: output noise, 0.1 to 10 Hz | at most 75 uV rms | 67.0 uV | 72.0 uV (fast) |
-| noise_stretch (gates nothing) | at most 50 uV rms | 67.0 uV | 72.0 uV (fast) |
+| drift, box method, -40 to 105 C | at most 100 ppm/C | 80.0 ppm/C | 90.7 ppm/C (fast) |
+| line, 1.05 to 1.32 V | at most 1.5 mV | 0.067 mV | 0.091 mV (fast) |
+| psrr at 10 kHz into 1 pF | at least 45 dB | 58.9 dB | 52.4 dB (slow) |
+| supply_current | at most 24 uA | 21.7 uA | (tt only) |
+| startup, VREF within 1%, 10 us ramp | at most 100 us | 17.7 us | 31.3 us (slow) |
+| bias_startup | at most 100 us | 14.4 us | 27.2 us (slow) |
+| loop_phase_margin | at least 45 deg | 69.1 deg | 67.5 deg (fast) |
+| loop_gain_margin | at least 10 dB | 19.2 dB | 17.9 dB (fast) |
+| model_agreement, model against transistors over temperature | at most 1.5 mV | 0.070 mV | 0.421 mV (fast) |
+| drift_stretch (gates nothing) | at most 50 ppm/C | 80.0 ppm/C | 90.7 ppm/C (fast) |
+| psrr_stretch (gates nothing) | at least 55 dB | 58.9 dB | 52.4 dB (slow) |
+| drift_samples: ten trimmed mismatch samples a corner | at most 100 ppm/C | (slow and fast) | 84.0 to 97.2 ppm/C, worst 97.2 (fast) |
+| cover_mismatch: the function row's cover | at least 9 mV | 40.34 mV | 10.81 mV (slow) |
+| dip_recovery: VREF back within 1% after a 20 us dip to 0.3 V | at most 100 us | 16.6 us | 25.2 us (slow) |
+| startup_overshoot: peak VREF over its settled value, 10 us ramp | at most 10% | 0.14% | 0.14% (tt) |
+| startup_fast: VREF within 1% after a 1 us ramp | at most 100 us | 19.7 us | 35.8 us (slow) |
+| startup_fast_overshoot: the same peak after a 1 us ramp | at most 10% | 0.07% | 0.19% (fast) |
+| bias_startup_fast: the bias within 1% after a 1 us ramp | at most 100 us | 16.4 us | 31.7 us (slow) |
+| sat_margin: least VDS over VDSAT in the op-amp, bias, mirror and the core's pair | at least 50 mV | 63.5 mV | 58.7 mV (slow) |
+| noise: output noise, 0.1 to 10 Hz | at most 75 uV rms | 67.2 uV | 72.3 uV (fast) |
+| noise_stretch (gates nothing) | at most 50 uV rms | 67.2 uV | 72.3 uV (fast) |
 | noise_rppd: a lone rppd element against 4kTR | 0.95 to 1.05 | 1.000 | 1.000 |
 | mismatch_yield_schematic (signoff/iliref_schematic.toml) | at least 0.975 | (slow only) | 1.0, 40 of 40 (slow) |
 
@@ -100,13 +103,21 @@ own script, and passes.
 
 Two planted circuit faults are caught: the op-amp's inputs swapped (function_tt reads
 189.6 mV at tt) and the R1 ladder's bit-4 segment short by three elements (trim_step 28.5 mV
-at slow), which also moves the model's fitted R1 step.
+at slow), which also moves the model's fitted R1 step. The model's own planted fault takes
+ROUT at its 27 C value at every temperature in the Verilog-A source, and model_agreement
+catches it (5.93 mV at tt in a scratch run of the patched tree).
 
-What is still open stands in `signoff/pending`, printed by every CI run: the nominal drift
-above the aim of 85 ppm/C at slow and fast, the trim cover at the passive crossings (out
-of reach for this trim), the sat_margin row at three crossings, and the drift at ff with
-high-resistance rppd (128.9 ppm/C), both from `make crossings`. Every figure there is
-measured, with its reason.
+Drawn from the kit's statistical process models with mismatch, 40 trimmed parts at 1.2 V
+(`make process-drift`, on the extracted core) give drift from 68.2 to 103.8 ppm/C, mean 83.5 and sigma 10.1 ppm/C, with 3 of 40
+over 100. Their ends follow the
+rppd sheet, a PTAT error that the trim at 27 C cannot see, and that record is on the
+pending list (design notes, Drift over the process).
+
+What is still open stands in `signoff/pending`, printed by every CI run: the drift over the
+process, the nominal drift above the aim of 85 ppm/C at slow and fast, the trim cover at
+the passive crossings (out of reach for this trim), the sat_margin row at one crossing,
+and the drift at ff with high-resistance rppd, the last two from `make crossings`. Every
+figure there is measured, with its reason.
 
 ### Bench times
 
@@ -166,6 +177,9 @@ row and its layout fault; the schematic configuration with its 40 trimmed sample
 | `make drift-codes` | drift at fixed codes 4, 15 and 26 at tt, slow and fast |
 | `make drift-samples` | drift of twenty trimmed mismatch samples at tt, slow and fast |
 | `make attribution` | drift of ten trimmed samples at slow and fast with one device group's mismatch at a time, and the ends sigma of each |
+| `make attribution-bias` | the same at fast for the parts of the bias and start-up group |
+| `make process-drift` | drift of 40 trimmed parts at tt drawn from the kit's statistical process models with mismatch, and the ends' regression on the rppd sheet |
+| `make sheet-sensitivity` | ends of the typical trimmed part at two rppd sheets with one block's resistors held at the typical sheet |
 | `make noise-breakdown` | output noise from 0.1 to 10 Hz at tt split by device group |
 | `make dtmost`, `make dtmost-geometry` | DTMOST characterisation and the size study |
 
