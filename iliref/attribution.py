@@ -4,11 +4,11 @@ import re
 import sys
 from pathlib import Path
 
+from iliref import command_log
 from iliref.mismatch_groups import GROUPS
 
 FIGURES = ("ends_mv", "ppm_per_c")
 _SAMPLE_DIR = re.compile(r"^(\w+?)_sample_(\d+)$")
-_FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
 class AttributionError(Exception):
@@ -16,18 +16,7 @@ class AttributionError(Exception):
 
 
 def read_figures(log_path):
-    figures = {}
-    for line in Path(log_path).read_text().splitlines():
-        match = _FIGURE.match(line)
-        if match and match.group(1) in FIGURES:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise AttributionError(f"{log_path}: {match.group(1)} is not a number") from None
-    missing = [name for name in FIGURES if name not in figures]
-    if missing:
-        raise AttributionError(f"{log_path}: no {', '.join(missing)}")
-    return figures
+    return command_log.read_figures(log_path, FIGURES, AttributionError)
 
 
 def sample_figures(run_dir):

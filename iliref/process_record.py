@@ -4,14 +4,13 @@ import re
 import sys
 from pathlib import Path
 
+from iliref import command_log
 from iliref.attribution import sigma
 
 FIGURES = ("code", "ppm_per_c", "ends_mv", "vmax_mv", "vmin_mv", "sheet_ohm_sq")
 NOMINAL_SHEET = 260.0
 DRIFT_LIMIT = 100.0  # ppm/C
 _SAMPLE_DIR = re.compile(r"^(\w+?)_sample_(\d+)$")
-_FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
-_FAILED = re.compile(r"^bench_process:|Traceback", re.MULTILINE)
 
 
 class RecordError(Exception):
@@ -19,33 +18,7 @@ class RecordError(Exception):
 
 
 def read_figures(log_path):
-    try:
-        text = Path(log_path).read_text()
-    except OSError as error:
-        raise RecordError(f"cannot read {log_path}: {error}") from None
-    if _FAILED.search(text):
-        raise RecordError(f"{log_path} shows a failed run")
-    figures = {}
-    for line in text.splitlines():
-        match = _FIGURE.match(line)
-        if not match or match.group(1) not in FIGURES:
-            continue
-        name = match.group(1)
-        if name in figures:
-            raise RecordError(f"{log_path}: {name} printed twice")
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise RecordError(f"{log_path}: {name} is not a number") from None
-        if not math.isfinite(value):
-            raise RecordError(f"{log_path}: {name} is not finite")
-        figures[name] = value
-    missing = [name for name in FIGURES if name not in figures]
-    if missing:
-        raise RecordError(f"{log_path}: no {', '.join(missing)}")
-    if figures["sheet_ohm_sq"] <= 0:
-        raise RecordError(f"{log_path}: sheet_ohm_sq is not positive")
-    return figures
+    return command_log.read_figures(log_path, FIGURES, RecordError)
 
 
 def sample_figures(bench_dir):

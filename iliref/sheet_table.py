@@ -1,8 +1,8 @@
 import argparse
-import re
 import sys
 from pathlib import Path
 
+from iliref import command_log
 from iliref.sheet_hold import HOLD_SETS, HOLDS
 
 FIGURES = (
@@ -10,8 +10,6 @@ FIGURES = (
     "ends_fixed_per_ln_r_mv", "vref_fixed_per_ln_r_mv",
 )
 SINGLE_HOLDS = tuple(hold for hold in HOLDS if hold not in ("none", *HOLD_SETS))
-_FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
-_FAILED = re.compile(r"^bench_sheet:|Traceback", re.MULTILINE)
 
 
 class TableError(Exception):
@@ -20,25 +18,7 @@ class TableError(Exception):
 
 def read_run(run_dir):
     """Figures of one signoff sim run of the sheet bench at tt."""
-    log = Path(run_dir) / "command.log"
-    try:
-        text = log.read_text()
-    except OSError as error:
-        raise TableError(f"cannot read {log}: {error}") from None
-    if _FAILED.search(text):
-        raise TableError(f"{log} shows a failed run")
-    figures = {}
-    for line in text.splitlines():
-        match = _FIGURE.match(line)
-        if match and match.group(1) in FIGURES:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise TableError(f"{log}: {match.group(1)} is not a number") from None
-    missing = [name for name in FIGURES if name not in figures]
-    if missing:
-        raise TableError(f"{log}: no {', '.join(missing)}")
-    return figures
+    return command_log.read_figures(Path(run_dir) / "command.log", FIGURES, TableError)
 
 
 def shares(runs, figure="ends_per_ln_r_mv"):
