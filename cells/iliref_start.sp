@@ -82,11 +82,11 @@ XKN2 KICK HOLD VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
 * to 0.54 V before the op-amp recovered. Drawing from DN, never pushing into DP, keeps
 * the pair's drains below its tail, so the kick also holds in a DC operating point.
 XIB DN VBN IB VSS sg13_lv_nmos w=2u l=2u ng=1        ; half an NMOS bias unit, 0.25 uA
-XIS IB KICK VSS VSS sg13_lv_nmos w=2u l=2u ng=1       ; switch under the source
+XIS IB KICK VSS VSS sg13_lv_nmos w=1u l=8u ng=1       ; switch under the source, long and narrow for little leakage when off
 
 * HOLD ON DP
 * The same path on DP draws during the hold. Once running both switches are off, so
 * their leakage, several nA at fast and 105 C, cancels rather than reading as op-amp offset.
 XIBD DP VBN IBD VSS sg13_lv_nmos w=2u l=2u ng=1
-XISD IBD HOLD VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XISD IBD HOLD VSS VSS sg13_lv_nmos w=1u l=8u ng=1
 .ends iliref_start

@@ -756,6 +756,36 @@ group leads. That group holds the bias generator and the start-up, whose kick an
 switches on DN and DP leak several nA at 105 C and whose replica draws from the VREF
 unit; which of them carries the 0.43 mV was not run down.
 
+``make attribution-bias`` splits that group by function at fast (ten trimmed samples each,
+on a copy of the final tree before the change below), as ends sigma in mV:
+
+==========================================================  ======
+part (devices whose mismatch is kept)                        fast
+==========================================================  ======
+beta multiplier (XN1, XN2A to XN2D, XRS1, XRS2, XP1, XP2)    0.022
+cascode bias (XSU to XRN)                                    0.002
+bias start-up (XS, XH1, XC, XL)                              0.000
+start-up replica (XREP, XDS, XOFF)                           0.001
+kick and hold paths (XIB, XIS, XIBD, XISD)                   0.385
+comparator, detector, timer and hold logic                   0.001
+the whole group                                              0.506
+==========================================================  ======
+
+The kick and hold paths lead, and within them the off switches XIS and XISD (0.332 mV,
+against 0.018 mV for the current sources XIB and XIBD, from ``signoff sim
+signoff/iliref.toml drift --corner fast --samples 10`` with MISMATCH_GROUPS naming each
+pair). While the core runs both switches are off, and the difference of their leakage at
+105 C, set by their threshold mismatch, reaches the folding nodes DN and DP as an op-amp
+offset. At w=1u, l=8u in place of w=2u, l=2u each switch has an eighth of the former W/L,
+for less subthreshold leakage, and twice the gate area, for less threshold spread; the
+same run gives 0.054 mV, and the nominal fast drift stays at 90.7 ppm/C. The start-up and dip rows at tt, slow and fast and the start-up at
+the crossings at both ramps still hold (``signoff sim signoff/iliref.toml startup dip
+--corner tt,slow,fast`` and ``signoff sim runs/crossings.toml startup --corner
+ff_hot_low,ss_bcs,ff_wcs`` on the changed copy: settled within 32.0 us at slow, 37.1 us
+after a 1 us ramp, overshoot 0.20% at most), and the 40 trimmed samples at slow all landed (``signoff sim
+signoff/iliref.toml trim --corner slow --samples 40``: codes 25 to 29, errors -1.32 to
++1.15 mV).
+
 Sizing
 ~~~~~~
 

@@ -369,7 +369,11 @@ it.
    * - T6
      - The bias and start-up group leads the trimmed spread at fast (0.43 mV).
      - minor
-     - ATTRIBUTION_FINAL
+     - ``make attribution-bias`` names the off kick and hold switches XIS and XISD
+       (0.385 mV of the group's 0.506 mV at fast; the switches alone 0.332 mV): their
+       leakage difference at 105 C reads as op-amp offset. At w=1u, l=8u from 2u/2u they
+       give 0.054 mV, with the nominal fast drift, start-up, dip and mismatch_yield
+       unchanged.
      - ``make attribution-bias``
    * - T7
      - The model's nominal drift at fast reads 3.35 ppm/C above the transistors.
