@@ -137,9 +137,9 @@ Drift
           code 16 [D]   (code) [S]      samples [S]      mean, sigma, max    samples
                                                          [R]                 over 100
   ======  ============  ==============  ===============  ==================  ============
-  tt      80.0 ppm/C    80.0 ppm/C      not run          77.1, 4.8, 92.9     0 of 300
+  tt      79.8 ppm/C    80.0 ppm/C      not run          77.1, 4.8, 92.9     0 of 300
                         (16)
-  slow    88.3 ppm/C    90.3 ppm/C      84.0 to 95.9     88.9, 5.0, 105.4    3 of 300
+  slow    88.2 ppm/C    90.3 ppm/C      84.0 to 95.9     88.9, 5.0, 105.4    3 of 300
                         (27)            ppm/C
   fast    89.8 ppm/C    90.7 ppm/C      85.4 to 97.2     95.5, 4.3, 106.5    49 of 300
                         (4)             ppm/C
@@ -177,7 +177,7 @@ Line and supply rejection
   =======  ========  ========  ========  ========
   tt       77.8 dB   75.7 dB   58.9 dB   16.1 dB
   slow     65.3 dB   64.6 dB   52.4 dB   15.7 dB
-  fast     81.3 dB   79.7 dB   63.1 dB   17.1 dB
+  fast     83.9 dB   81.4 dB   63.3 dB   17.1 dB
   =======  ========  ========  ========  ========
 
   .. image:: datasheet_psrr.png
@@ -226,7 +226,7 @@ Noise
   =======  ===============  ===============  ==============  ================
   tt       9.93 uV/rtHz     1.27 uV/rtHz     67.2 uV rms     276 uV rms
   slow     9.27 uV/rtHz     1.21 uV/rtHz     62.7 uV rms     265 uV rms
-  fast     10.67 uV/rtHz    1.36 uV/rtHz     72.3 uV rms     289 uV rms
+  fast     10.64 uV/rtHz    1.35 uV/rtHz     72.0 uV rms     289 uV rms
   =======  ===============  ===============  ==============  ================
 
   Flicker noise dominates up to about 10 kHz, above which the density levels off near
