@@ -94,7 +94,7 @@ VREF after trim, 27 C, 1.2 V              425.27 mV     427.01 mV (fast)       [
 trim error                                -0.73 mV      +1.01 mV (fast)        [S]
 drift after trim, box, -40 to 105 C       80.0 ppm/C    90.7 ppm/C (fast)      [S]
 drift of ten trimmed samples a corner     slow, fast    97.2 ppm/C (fast)      [S]
-drift of 40 parts over the process        mean 83.5     103.8 ppm/C (worst)    [P]
+drift of 40 parts over the process        mean 83.6     104.1 ppm/C (worst)    [P]
 line, 1.05 to 1.32 V, code 16             0.067 mV      0.091 mV (fast)        [S]
 supply rejection at 10 kHz, 1 pF          58.9 dB       52.4 dB (slow)         [S]
 supply current                            21.7 uA       29.2 uA (fast)         [S], [D]
@@ -157,10 +157,10 @@ Drift
   .. image:: datasheet_drift.png
 
   Over the process the spread is wider than at the corners. 40 trimmed parts drawn from
-  the kit's statistical process models with mismatch at 1.2 V give 68.2 to 103.8 ppm/C,
-  mean 83.5 and sigma 10.1 ppm/C, with 3 of 40 over 100 ppm/C [P]. Their ends (VREF at
-  105 C less VREF at -40 C, mean -1.19 mV, sigma 1.29 mV) follow the rppd sheet at
-  -30.3 mV per unit of ln R, which no trim at 27 C sees (design notes, Drift over the
+  the kit's statistical process models with mismatch at 1.2 V give 68.0 to 104.1 ppm/C,
+  mean 83.6 and sigma 9.4 ppm/C, with 2 of 40 over 100 ppm/C [P]. Their ends (VREF at
+  105 C less VREF at -40 C, mean -1.22 mV, sigma 1.24 mV) follow the rppd sheet at
+  -30.2 mV per unit of ln R, which no trim at 27 C sees (design notes, Drift over the
   process). That record is not yet within its budget, and the drift of a part over the
   whole process is not guaranteed at 100 ppm/C.
 

@@ -943,17 +943,19 @@ Record
 ====================================  ======================================
 figure                                value
 ====================================  ======================================
-parts over 100 ppm/C                  3 of 40 (worst 103.8, sample 15)
-drift mean, sigma                     83.5, 10.1 ppm/C
-mean plus three sigma                 113.7 ppm/C
-least drift                           68.2 ppm/C
-ends mean, sigma                      -1.19, 1.29 mV
+parts over 100 ppm/C                  2 of 40 (worst 104.1, sample 21)
+drift mean, sigma                     83.6, 9.4 ppm/C
+mean plus three sigma                 111.7 ppm/C
+least drift                           68.0 ppm/C
+ends mean, sigma                      -1.22, 1.24 mV
 rppd sheet sigma                      3.74% in ln R
-ends on ln(sheet)                     -30.3 mV per unit of ln R, r = -0.88
-ends sigma without the sheet          0.63 mV
+ends on ln(sheet)                     -30.2 mV per unit of ln R, r = -0.91
+ends sigma without the sheet          0.52 mV
 ====================================  ======================================
 
-The tree before this stage gave 5 of 40 over 100, mean 83.2, sigma 9.8, worst 101.3
+Before the kick switches' resize (Attribution) the same record gave 3 of 40 over 100,
+mean 83.5, sigma 10.1 and 0.63 mV of ends sigma without the sheet. The tree before this
+stage gave 5 of 40 over 100, mean 83.2, sigma 9.8, worst 101.3
 (sample 21) and -30.8 mV per unit of ln R, the review's figures to within the sheet's
 regression. Against the budget (none over 100, mean plus three sigma at most 100, ends
 sigma 0.7 mV, sheet term 11 mV) every figure misses, and the row is pending.

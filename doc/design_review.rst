@@ -331,8 +331,8 @@ it.
        level (-10.1 mV through ROUT/2RP). Three attempts (lower-density DTMOSTs, a dense
        D3 against them, lower-density D2 units alone) took it to -20 mV at best and each
        cost a row; VA's own term stays near -15 mV for any density. On the final tree
-       3 of 40 are over 100 ppm/C (worst 103.8), mean 83.5, sigma 10.1, mean plus three
-       sigma 113.7, and -30.3 mV per unit of ln R. Pending with these figures.
+       2 of 40 are over 100 ppm/C (worst 104.1), mean 83.6, sigma 9.4, mean plus three
+       sigma 111.7, and -30.2 mV per unit of ln R. Pending with these figures.
      - ``make process-drift`` and ``make sheet-sensitivity``; pending row process_drift;
        Drift over the process in the design notes
    * - T2

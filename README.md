@@ -108,8 +108,8 @@ ROUT at its 27 C value at every temperature in the Verilog-A source, and model_a
 catches it (5.93 mV at tt in a scratch run of the patched tree).
 
 Drawn from the kit's statistical process models with mismatch, 40 trimmed parts at 1.2 V
-(`make process-drift`, on the extracted core) give drift from 68.2 to 103.8 ppm/C, mean
-83.5 and sigma 10.1 ppm/C, with 3 of 40 over 100. Their ends follow the rppd sheet, a PTAT
+(`make process-drift`, on the extracted core) give drift from 68.0 to 104.1 ppm/C, mean
+83.6 and sigma 9.4 ppm/C, with 2 of 40 over 100. Their ends follow the rppd sheet, a PTAT
 error that the trim at 27 C cannot see, and that record is on the pending list (design
 notes, Drift over the process).
 
