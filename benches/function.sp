@@ -22,7 +22,9 @@ rt0 t0 0 1k
 .control
 set num_threads=1
 save v(vref)
-tran 0.1u 200u
+* A step limit keeps the solver from stepping across the start-up's kick edges, which a
+* circuit with its op-amp inputs swapped fires every microsecond or so
+tran 0.1u 200u 0 0.05u
 meas tran vref_end avg v(vref) from=180u to=200u
 let vref_mv = 1000 * vref_end
 echo "vref_mv = $&vref_mv"

@@ -1663,3 +1663,13 @@ Timer copies and supply rejection
   ramp at ff, 105 C, 1.05 V with bcs then overshot by 39.5%, so the 1u x 8u copy stays and
   the 1 MHz loss with it. At 0.2 pF five of ten mismatch samples at that crossing
   overshot by 10 to 64% on a 1 us ramp; the timer runs on 0.4 pF.
+
+Solver stall in the swapped-input fault after the timer and the bias copies
+  The first clean-clone run of this tree failed its faults check: with the op-amp's inputs
+  swapped the core relaxes with the kick firing about every 1.3 us, and the function
+  bench stopped with 'timestep too small' at 136 us, so function_tt gave no value. The
+  tree with only the new start-up, or only the new cascode bias, stalled the same way (at
+  83 and 52 us), and so did 10 fF or 50 fF on KICK, 10 fF on STUCK or a larger RUN
+  capacitor in one case or another (scratch copies of the fault's deck). Fix: the
+  function bench limits the transient step to 0.05 us; that deck then ran through in
+  every variant tried, the fault reading 189 to 191 mV.
