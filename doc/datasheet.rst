@@ -92,19 +92,19 @@ parameter                                 tt            worst corner           r
 ========================================  ============  =====================  =======
 VREF after trim, 27 C, 1.2 V              425.27 mV     427.01 mV (fast)       [S]
 trim error                                -0.73 mV      +1.01 mV (fast)        [S]
-drift after trim, box, -40 to 105 C       80.0 ppm/C    90.7 ppm/C (fast)      [S]
+drift after trim, box, -40 to 105 C       79.8 ppm/C    90.7 ppm/C (fast)      [S]
 drift of ten trimmed samples a corner     slow, fast    97.2 ppm/C (fast)      [S]
 drift of 40 parts over the process        mean 83.6     104.1 ppm/C (worst)    [P]
-line, 1.05 to 1.32 V, code 16             0.067 mV      0.091 mV (fast)        [S]
+line, 1.05 to 1.32 V, code 16             0.067 mV      0.090 mV (fast)        [S]
 supply rejection at 10 kHz, 1 pF          58.9 dB       52.4 dB (slow)         [S]
 supply current                            21.7 uA       29.2 uA (fast)         [S], [D]
-start-up, VREF within 1%, 10 us ramp      17.7 us       31.3 us (slow)         [S]
-start-up, VREF within 1%, 1 us ramp       19.7 us       35.8 us (slow)         [S]
-start-up overshoot, 10 us ramp            0.14%         0.14% (tt)             [S]
-start-up overshoot, 1 us ramp             0.07%         0.19% (fast)           [S]
-output noise, 0.1 to 10 Hz                67.2 uV rms   72.3 uV rms (fast)     [S]
+start-up, VREF within 1%, 10 us ramp      18.0 us       32.0 us (slow)         [S]
+start-up, VREF within 1%, 1 us ramp       20.8 us       37.1 us (slow)         [S]
+start-up overshoot, 10 us ramp            0.12%         0.12% (tt)             [S]
+start-up overshoot, 1 us ramp             0.07%         0.20% (fast)           [S]
+output noise, 0.1 to 10 Hz                67.2 uV rms   72.0 uV rms (fast)     [S]
 output noise, 10 Hz to 100 kHz            276 uV rms    289 uV rms (fast)      [D]
-loop phase margin                         69.1 deg      67.5 deg (fast)        [S]
+loop phase margin                         69.1 deg      67.4 deg (fast)        [S]
 loop gain margin                          19.2 dB       17.9 dB (fast)         [S]
 DTMOST unit current, least (a D2 unit)    0.142 uA      0.128 uA (slow)        [S]
 DTMOST unit current, largest (D1)         1.085 uA      1.216 uA (fast)        [S]
@@ -137,11 +137,11 @@ Drift
           code 16 [D]   (code) [S]      samples [S]      mean, sigma, max    samples
                                                          [R]                 over 100
   ======  ============  ==============  ===============  ==================  ============
-  tt      79.8 ppm/C    80.0 ppm/C      not run          77.1, 4.8, 92.9     0 of 300
+  tt      79.8 ppm/C    79.8 ppm/C      not run          77.1, 4.8, 92.9     0 of 300
                         (16)
-  slow    88.2 ppm/C    90.3 ppm/C      84.0 to 95.9     88.9, 5.0, 105.4    3 of 300
+  slow    88.2 ppm/C    90.3 ppm/C      84.0 to 96.8     88.9, 5.0, 105.4    3 of 300
                         (27)            ppm/C
-  fast    89.8 ppm/C    90.7 ppm/C      85.4 to 97.2     95.5, 4.3, 106.5    49 of 300
+  fast    89.8 ppm/C    90.7 ppm/C      84.6 to 97.2     95.5, 4.3, 106.5    49 of 300
                         (4)             ppm/C
   ======  ============  ==============  ===============  ==================  ============
 
@@ -165,7 +165,7 @@ Drift
   whole process is not guaranteed at 100 ppm/C.
 
 Line and supply rejection
-  At code 16 the output moves 0.067 mV at tt, 0.088 mV at slow and 0.091 mV at fast over
+  At code 16 the output moves 0.067 mV at tt, 0.088 mV at slow and 0.090 mV at fast over
   1.05 to 1.32 V [S]. At other codes the gate current of the ladder switches adds a line
   term that grows with temperature. On the model grid it is largest at code 7 at fast and
   105 C, 0.53 mV, and a transistor read there agreed (design notes, Records on the model)
@@ -195,14 +195,14 @@ Start-up
   corner  10 us ramp: settled, bias,      1 us ramp: settled, bias,
           overshoot                       overshoot
   ======  ==============================  ==============================
-  tt      17.7 us, 14.4 us, 0.14%         19.7 us, 16.4 us, 0.07%
-  slow    31.3 us, 27.2 us, 0.007%        35.8 us, 31.7 us, 0.008%
-  fast    12.6 us, 9.4 us, 0%             14.1 us, 1.1 us, 0.19%
+  tt      18.0 us, 14.7 us, 0.12%         20.8 us, 17.5 us, 0.07%
+  slow    32.0 us, 27.9 us, 0.007%        37.1 us, 33.0 us, 0.007%
+  fast    12.6 us, 9.5 us, 0%             15.0 us, 12.1 us, 0.20%
   ======  ==============================  ==============================
 
   The output settles within 1% and the bias current within 1% in those times from the
-  start of the ramp, and the peak over the end value stays under 0.2% at both ramps [S].
-  At the crossings of the ranges a 1 us ramp peaks 0.19% high at most (design notes,
+  start of the ramp, and the peak over the end value stays at 0.2% or less at both ramps [S].
+  At the crossings of the ranges a 1 us ramp peaked 0.19% high at most (design notes,
   Crossings). On its way up at fast VREF can rise and fall once below its end value while
   the supply passes 0.5 V [D].
 
@@ -216,7 +216,7 @@ Supply current
 Noise
   Output noise at code 16 into 1 pF from ``.noise`` on the Sparse solver. The noise row
   holds the 0.1 to 10 Hz figure to 75 uV rms at every corner, and it reads 67.2, 62.7
-  and 72.3 uV rms at tt, slow and fast [S]. The stretch aim of 50 uV rms is not met. A
+  and 72.0 uV rms at tt, slow and fast [S]. The stretch aim of 50 uV rms is not met. A
   lone rppd element in the same deck gives its 4kTR (ratio 1.00 at every corner, row
   noise_rppd [S]), so the resistors' noise is present in these figures. Densities and the
   wide band [D]:
@@ -272,8 +272,8 @@ Verilog-A model
 ``model/iliref.va`` gives VREF against temperature, supply and code from the core's
 equations, with parameters fitted from block runs at each corner (design notes, Verilog-A
 model). It includes the lift of each ladder by the gate current of its on switches.
-Trimmed as the transistors are, it agrees with them over -40 to 105 C within 0.070 mV at
-tt, 0.296 mV at slow and 0.421 mV at fast [S], against 1.5 mV allowed. It carries no
+Trimmed as the transistors are, it agrees with them over -40 to 105 C within 0.069 mV at
+tt, 0.296 mV at slow and 0.418 mV at fast [S], against 1.5 mV allowed. It carries no
 noise, dynamics, start-up or mismatch.
 
 Layout
@@ -295,5 +295,5 @@ Integration notes
 - The trim pins drive static inverters inside the core and must be held at VDD or VSS,
   never left floating. Code 16 (TRIM4 high, the rest low) is the untrimmed default.
 - VREF is not valid until the supply has passed the hold level and the core has settled,
-  up to 31.3 us after the start of a 10 us ramp at slow, and 35.8 us after a 1 us ramp.
+  up to 32.0 us after the start of a 10 us ramp at slow, and 37.1 us after a 1 us ramp.
 - There is no power-down or enable pin.

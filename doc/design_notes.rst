@@ -283,7 +283,8 @@ series between ER and VREF, 1.05 - 0.105 - 0.466 = 0.479 V, and their VDSATs add
 share VG = 0.386 V, and their VDSATs (0.148 and 0.145 V) are at the weak-inversion floor,
 which leaves about 94 mV (45.1 and 50.8 mV). Both need devices with a smaller VDSAT or
 more rail, and stay on the pending list. At the corners sat_margin reads 63.5, 58.7 and
-60.8 mV at tt, slow and fast (XOS, XOS, XSP), from 70.3, 63.1 and 60.6; the new copies
+61.3 mV at tt, slow and fast (XOS, XOS and XSP, in the clean-clone CI run of the final
+tree), from 70.3, 63.1 and 60.6; the new copies
 cost 0.27 uA at tt and about 4 dB of the loop's gain margin (17.9 dB at fast), since VG
 now also reaches VCP and VCN through XSU and XSN.
 
@@ -1071,15 +1072,16 @@ units       and every output held at the core run's          units to the A unit
 It then trims the transistors (production procedure at 27 C and 1.2 V), runs them over
 the drift bench's 17 temperatures at the corner supply, trims the model the same way,
 runs the model at the transistors' code, and prints the largest difference. The last run
-(``signoff run signoff/iliref.toml --only spec`` on the final tree, extracted core):
+(the clean-clone CI run of the final tree, extracted core; the fit errors are from the
+model bench before the kick switches' resize):
 
 ======  ============  ===========  ==========  ===============
 corner  temp_error    code,        code,       largest fit
         (mV)          transistors  model       error (mV)
 ======  ============  ===========  ==========  ===============
-tt      0.070         16           16          0.059 (D3)
+tt      0.069         16           16          0.059 (D3)
 slow    0.296         27           27          0.091 (D2)
-fast    0.421         4            4           0.112 (D2)
+fast    0.418         4            4           0.112 (D2)
 ======  ============  ===========  ==========  ===============
 
 What is left is mostly a level offset that changes with the code. We ran the transistors'

@@ -4,7 +4,8 @@ import sys
 from pathlib import Path
 
 CORNERS = ("tt", "slow", "fast")
-_RUN = re.compile(r"^(tt|slow|fast)(?:_temp_[^_]+_vdd_[^_]+)?(?:_sample_(\d+))?$")
+# A run folder is the corner, then any row conditions (temp_27_vdd_1.2, ramp_1u), then the sample
+_RUN = re.compile(r"^(tt|slow|fast)(?:_[a-z]+_[^_]+)*?(?:_sample_(\d+))?$")
 
 
 class TimeError(Exception):

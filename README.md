@@ -67,27 +67,27 @@ table.
 | mismatch_yield, 40 trimmed samples | at least 0.975 | (slow only) | 1.0, 40 of 40 (slow) |
 | diode_current_min, a D2 unit | at least 0.1 uA | 0.142 uA | 0.128 uA (slow) |
 | diode_current_max, D1 | at most 2 uA | 1.085 uA | 1.216 uA (fast) |
-| drift, box method, -40 to 105 C | at most 100 ppm/C | 80.0 ppm/C | 90.7 ppm/C (fast) |
-| line, 1.05 to 1.32 V | at most 1.5 mV | 0.067 mV | 0.091 mV (fast) |
+| drift, box method, -40 to 105 C | at most 100 ppm/C | 79.8 ppm/C | 90.7 ppm/C (fast) |
+| line, 1.05 to 1.32 V | at most 1.5 mV | 0.067 mV | 0.090 mV (fast) |
 | psrr at 10 kHz into 1 pF | at least 45 dB | 58.9 dB | 52.4 dB (slow) |
 | supply_current | at most 24 uA | 21.7 uA | (tt only) |
-| startup, VREF within 1%, 10 us ramp | at most 100 us | 17.7 us | 31.3 us (slow) |
-| bias_startup | at most 100 us | 14.4 us | 27.2 us (slow) |
-| loop_phase_margin | at least 45 deg | 69.1 deg | 67.5 deg (fast) |
+| startup, VREF within 1%, 10 us ramp | at most 100 us | 18.0 us | 32.0 us (slow) |
+| bias_startup | at most 100 us | 14.7 us | 27.9 us (slow) |
+| loop_phase_margin | at least 45 deg | 69.1 deg | 67.4 deg (fast) |
 | loop_gain_margin | at least 10 dB | 19.2 dB | 17.9 dB (fast) |
-| model_agreement, model against transistors over temperature | at most 1.5 mV | 0.070 mV | 0.421 mV (fast) |
-| drift_stretch (gates nothing) | at most 50 ppm/C | 80.0 ppm/C | 90.7 ppm/C (fast) |
+| model_agreement, model against transistors over temperature | at most 1.5 mV | 0.069 mV | 0.418 mV (fast) |
+| drift_stretch (gates nothing) | at most 50 ppm/C | 79.8 ppm/C | 90.7 ppm/C (fast) |
 | psrr_stretch (gates nothing) | at least 55 dB | 58.9 dB | 52.4 dB (slow) |
 | drift_samples: ten trimmed mismatch samples a corner | at most 100 ppm/C | (slow and fast) | 84.0 to 97.2 ppm/C, worst 97.2 (fast) |
 | cover_mismatch: the function row's cover | at least 9 mV | 40.34 mV | 10.81 mV (slow) |
-| dip_recovery: VREF back within 1% after a 20 us dip to 0.3 V | at most 100 us | 16.6 us | 25.2 us (slow) |
-| startup_overshoot: peak VREF over its settled value, 10 us ramp | at most 10% | 0.14% | 0.14% (tt) |
-| startup_fast: VREF within 1% after a 1 us ramp | at most 100 us | 19.7 us | 35.8 us (slow) |
-| startup_fast_overshoot: the same peak after a 1 us ramp | at most 10% | 0.07% | 0.19% (fast) |
-| bias_startup_fast: the bias within 1% after a 1 us ramp | at most 100 us | 16.4 us | 31.7 us (slow) |
+| dip_recovery: VREF back within 1% after a 20 us dip to 0.3 V | at most 100 us | 17.6 us | 27.1 us (slow) |
+| startup_overshoot: peak VREF over its settled value, 10 us ramp | at most 10% | 0.12% | 0.12% (tt) |
+| startup_fast: VREF within 1% after a 1 us ramp | at most 100 us | 20.8 us | 37.1 us (slow) |
+| startup_fast_overshoot: the same peak after a 1 us ramp | at most 10% | 0.07% | 0.20% (fast) |
+| bias_startup_fast: the bias within 1% after a 1 us ramp | at most 100 us | 17.5 us | 33.0 us (slow) |
 | sat_margin: least VDS over VDSAT in the op-amp, bias, mirror and the core's pair | at least 50 mV | 63.5 mV | 58.7 mV (slow) |
-| noise: output noise, 0.1 to 10 Hz | at most 75 uV rms | 67.2 uV | 72.3 uV (fast) |
-| noise_stretch (gates nothing) | at most 50 uV rms | 67.2 uV | 72.3 uV (fast) |
+| noise: output noise, 0.1 to 10 Hz | at most 75 uV rms | 67.2 uV | 72.0 uV (fast) |
+| noise_stretch (gates nothing) | at most 50 uV rms | 67.2 uV | 72.0 uV (fast) |
 | noise_rppd: a lone rppd element against 4kTR | 0.95 to 1.05 | 1.000 | 1.000 |
 | mismatch_yield_schematic (signoff/iliref_schematic.toml) | at least 0.975 | (slow only) | 1.0, 40 of 40 (slow) |
 
@@ -121,28 +121,29 @@ figure there is measured, with its reason.
 
 ### Bench times
 
-Each run's time on 8 cores in the last `.ci/run` on a clean clone (2026-12-25), from the
+Each run's time on 8 cores in the last `.ci/run` on a clean clone (2026-12-26), from the
 first to the last file it wrote, as `python3 tools/bench_times.py
 build/signoff/iliref/spec` prints it. Runs go side by side, so they add up to more than
 the wall time. The drift rows at slow and fast are the nominal and its ten trimmed samples;
-the trim runs at slow are mismatch_yield's 40 samples with the nominal at two conditions.
+the trim runs at slow are mismatch_yield's 40 samples with the nominal at two conditions,
+and the two startup runs a corner are the 10 us and the 1 us ramp.
 
 | bench | tt | slow | fast |
 |---|---|---|---|
-| codes | 43 s | 44 s | 44 s |
-| diode | 73 s | 75 s | 69 s |
-| dip | 21 s | 22 s | 21 s |
-| drift | 47 s | 11 runs, 67 s each, 114 s at most | 11 runs, 43 s each, 45 s at most |
-| function | 9 s |  |  |
+| codes | 49 s | 48 s | 48 s |
+| diode | 90 s | 95 s | 86 s |
+| dip | 22 s | 23 s | 21 s |
+| drift | 59 s | 11 runs, 56 s each, 62 s at most | 11 runs, 63 s each, 112 s at most |
+| function | 16 s |  |  |
 | ladder | 1 s | 1 s | 1 s |
-| line | 10 s | 10 s | 10 s |
-| loop | 7 s | 7 s | 7 s |
-| margin | 7 s | 8 s | 8 s |
-| model | 118 s | 129 s | 113 s |
-| noise | 23 s | 21 s | 20 s |
-| psrr | 7 s | 7 s | 6 s |
-| startup | 36 s | 35 s | 34 s |
-| trim | 2 runs, 14 s each, 14 s at most | 42 runs, 16 s each, 32 s at most | 2 runs, 13 s each, 13 s at most |
+| line | 12 s | 14 s | 12 s |
+| loop | 10 s | 10 s | 8 s |
+| margin | 9 s | 8 s | 7 s |
+| model | 134 s | 137 s | 128 s |
+| noise | 23 s | 25 s | 23 s |
+| psrr | 8 s | 8 s | 7 s |
+| startup | 2 runs, 41 s each, 43 s at most | 2 runs, 41 s each, 45 s at most | 2 runs, 41 s each, 43 s at most |
+| trim | 2 runs, 18 s each, 19 s at most | 42 runs, 18 s each, 21 s at most | 2 runs, 17 s each, 17 s at most |
 
 ## Set-up and use
 
@@ -156,11 +157,12 @@ off; `SIGNOFF OPEN` means that everything still failing is on the pending list.
     make tt      # every bench of the whole macro at tt, one row a line
 
 `bash .ci/run` installs what the tests need and calls `make test`. Its last run on a clean
-clone with an empty HOME took 606 s on 8 cores: 272 pytest cases passed, the layout rules
-passed, and all three configurations gave `SIGNOFF PASS` (the whole macro with 25 of 25
-rows in 393 s and both circuit faults caught in 93 s; the drawn core with DRC, LVS, its
-row and its layout fault; the schematic configuration with its 40 trimmed samples in
-86 s). The project's own open items stay on the pending list, which every run prints.
+clone with an empty HOME took 867 s on 8 cores: 333 pytest cases passed, the layout rules
+passed, and all three configurations gave `SIGNOFF PASS` (the whole macro with 28 of 28
+rows in 486 s and its three faults, two in the circuit and one in the model, caught in
+260 s; the drawn core with DRC, LVS, its row and its layout fault; the schematic
+configuration with its 40 trimmed samples in 86 s). The project's own open items stay on
+the pending list, which every run prints.
 
 | target | what it does |
 |---|---|
