@@ -350,8 +350,8 @@ fast    79 mV, 20.4%       8.3 mV, 2.13%     10.84 -> 10.87  9.45 -> 9.50
 
 These runs were on the start-up before the source units' degeneration, the larger op-amp
 devices and the two filter capacitors (Design failures, Solver stalls on the start-up's
-edges) joined it. The whole ``signoff run signoff/iliref.toml`` of the final tree gives
-an overshoot under 0.002% at every corner, start-up in 13.2, 26.3 and 12.5 us and the
+edges) joined it. The whole ``signoff run signoff/iliref.toml`` of the tree before the
+start-up timer gave an overshoot under 0.002% at every corner, start-up in 13.2, 26.3 and 12.5 us and the
 bias in 9.5, 21.9 and 9.5 us at tt, slow and fast, and dip_recovery up to 13.9 us (tt).
 
 At slow the hold ends at 8.3 us, and the core settles 2 us and the bias 2.8 us later than
@@ -590,8 +590,10 @@ temperature from its own power-up.
 Crossings
 ---------
 
-The crossings of the specification's ranges were run outside CI on the final tree,
-``make crossings`` for the whole macro (extracted core), on a copy of the tree. The
+The crossings of the specification's ranges were run outside CI, ``make crossings`` for
+the whole macro (extracted core), on a copy of the tree before the kick switches' resize
+(Attribution), after which the start-up at the three crossings was run again with the
+same results to within 1.2 us and 0.02%. The
 passive crossings keep the slow and fast corners' temperature and supply. The untrimmed
 level is at code 16; drift is trimmed by the production procedure first. Start-up is
 given at the 10 us and the 1 us ramp.
@@ -825,8 +827,8 @@ op-amp sinks and loads x2          83.9 to 97.5    83.2 to 96.8    0.43, 0.64
 =================================  ==============  ==============  =================
 
 The start-up's hold and the filter capacitors on its detector and RUN node came in after
-these runs. The whole ``signoff run signoff/iliref.toml`` of the final tree (SIGNOFF PASS)
-gave, for the drift_samples row, samples 1 to 10 in ppm/C:
+these runs. The whole ``signoff run signoff/iliref.toml`` of the tree before the cascode
+bias copy and the start-up timer (SIGNOFF PASS) gave, for the drift_samples row, samples 1 to 10 in ppm/C:
 
 ======  ===================================================================  =====
 corner  samples 1 to 10                                                      worst
@@ -1301,8 +1303,9 @@ resistors add almost nothing. ``make noise-breakdown`` run at fast on that tree 
 copy, the pair at 600 um2) gave 78.3 uV rms: D1 34.7%, the op-amp's loads 24.0%, the pair
 20.8%, the sinks 7.4%, the four source units 9.7% and their degeneration under 0.1%. The
 op-amp's loads and sinks were then doubled in area, W and L scaled together (Op-amp), and
-the whole ``signoff run signoff/iliref.toml`` of the final tree gives 67.0, 62.6 and
-72.0 uV rms at tt, slow and fast, under the 75 uV row. The 50 uV stretch row is missed;
+the whole ``signoff run signoff/iliref.toml`` of that tree gave 67.0, 62.6 and
+72.0 uV rms at tt, slow and fast (67.2, 62.7 and 72.0 in the clean-clone CI run of this
+one), under the 75 uV row. The 50 uV stretch row is missed;
 D1, now the largest share, would need the DTMOST array at several times its area.
 
 Design failures

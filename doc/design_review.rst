@@ -363,7 +363,7 @@ it.
    * - T5
      - Drift at ff with high-resistance rppd reads 128.9 ppm/C.
      - minor
-     - Follows T1: the same sheet term at three sigma, unchanged on the final tree
+     - Follows T1: the same sheet term at three sigma, unchanged by this stage
        (130.2 ppm/C). Pending.
      - ``make crossings`` (drift); pending row drift_crossings
    * - T6
