@@ -130,20 +130,20 @@ and the two startup runs a corner are the 10 us and the 1 us ramp.
 
 | bench | tt | slow | fast |
 |---|---|---|---|
-| codes | 49 s | 48 s | 48 s |
-| diode | 90 s | 95 s | 86 s |
-| dip | 22 s | 23 s | 21 s |
-| drift | 59 s | 11 runs, 56 s each, 62 s at most | 11 runs, 63 s each, 112 s at most |
-| function | 16 s |  |  |
+| codes | 61 s | 53 s | 53 s |
+| diode | 95 s | 113 s | 100 s |
+| dip | 26 s | 23 s | 24 s |
+| drift | 71 s | 11 runs, 65 s each, 70 s at most | 11 runs, 70 s each, 131 s at most |
+| function | 19 s |  |  |
 | ladder | 1 s | 1 s | 1 s |
-| line | 12 s | 14 s | 12 s |
-| loop | 10 s | 10 s | 8 s |
-| margin | 9 s | 8 s | 7 s |
-| model | 134 s | 137 s | 128 s |
-| noise | 23 s | 25 s | 23 s |
-| psrr | 8 s | 8 s | 7 s |
-| startup | 2 runs, 41 s each, 43 s at most | 2 runs, 41 s each, 45 s at most | 2 runs, 41 s each, 43 s at most |
-| trim | 2 runs, 18 s each, 19 s at most | 42 runs, 18 s each, 21 s at most | 2 runs, 17 s each, 17 s at most |
+| line | 16 s | 15 s | 13 s |
+| loop | 9 s | 11 s | 8 s |
+| margin | 10 s | 9 s | 7 s |
+| model | 150 s | 153 s | 147 s |
+| noise | 23 s | 26 s | 22 s |
+| psrr | 8 s | 8 s | 8 s |
+| startup | 2 runs, 42 s each, 43 s at most | 2 runs, 42 s each, 43 s at most | 2 runs, 42 s each, 43 s at most |
+| trim | 2 runs, 20 s each, 21 s at most | 42 runs, 22 s each, 28 s at most | 2 runs, 19 s each, 20 s at most |
 
 ## Set-up and use
 
@@ -157,11 +157,11 @@ off; `SIGNOFF OPEN` means that everything still failing is on the pending list.
     make tt      # every bench of the whole macro at tt, one row a line
 
 `bash .ci/run` installs what the tests need and calls `make test`. Its last run on a clean
-clone with an empty HOME took 867 s on 8 cores: 333 pytest cases passed, the layout rules
+clone with an empty HOME took 993 s on 8 cores: 333 pytest cases passed, the layout rules
 passed, and all three configurations gave `SIGNOFF PASS` (the whole macro with 28 of 28
-rows in 486 s and its three faults, two in the circuit and one in the model, caught in
-260 s; the drawn core with DRC, LVS, its row and its layout fault; the schematic
-configuration with its 40 trimmed samples in 86 s). The project's own open items stay on
+rows in 560 s and its three faults, two in the circuit and one in the model, caught in
+305 s; the drawn core with DRC, LVS, its row and its layout fault; the schematic
+configuration with its 40 trimmed samples in 89 s). The project's own open items stay on
 the pending list, which every run prints.
 
 | target | what it does |
